@@ -18,7 +18,7 @@ GENERATORS := front_end regulator ring
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl sim corners mc wake check test-units test-logic test-schematics signoff \
+.PHONY: all netlists rtl sim corners mc wake check check-steps test-units test-logic test-schematics signoff \
         layout drc lvs pex cal datasheet env clean
 
 all: netlists rtl
@@ -76,7 +76,10 @@ wake: all
 # Tests
 # ---------------------------------------------------------------------------
 
-check: all test-schematics test-units test-logic signoff
+check:
+	@python3 scripts/timed.py $(MAKE) --no-print-directory check-steps
+
+check-steps: all test-schematics test-units test-logic signoff
 
 # generated schematics must match their generators
 test-schematics:
@@ -105,10 +108,13 @@ build/rtl/cosim_tb.vvp: $(RTL) benches/cosim/readout_cosim.sv tests/cosim_tb.sv
 
 signoff:
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
-	  echo "== signoff run $$config"; signoff run $$config || exit 1; \
+	  echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== CPU time"; outs=""; \
+	for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 	  out=build/signoff/$$(basename $$config .toml); \
-	  if [ -d $$out/spec ]; then python3 scripts/cputime.py $$out || exit 1; \
-	  else echo "$$config ran no bench, so it has no CPU time"; fi; done
+	  if [ -d $$out/spec ]; then outs="$$outs $$out"; \
+	  else echo "$$config ran no bench, so it has no CPU time"; fi; done; \
+	python3 scripts/cputime.py $$outs
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ---------------------------------------------------------------------------

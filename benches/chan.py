@@ -2,19 +2,17 @@
 # ---------------------------------------------------------------------------
 # chan.py    whole-channel conversions of eight known intervals
 # ---------------------------------------------------------------------------
-"""Whole channel at transistor level: eight known intervals, split over parallel runs.
+"""Whole channel at transistor level: one run of benches/chan.sp per interval, then the line.
 
-The regulator has a slow settling tail, because the zero of its gate network sits near
-0.84 MHz. A run that starts from the operating point, where the rings stand still, spends
-its first microsecond drifting toward the running supply, and the codes bend with it. So the
-regulator is settled first in two short decks with the dummy ring running. The pass gate
-settles within 200 ns while the zero node still lags, by up to 0.3 V at fast_hot. The second
-deck starts both gate-network nodes at that gate voltage, so its tail is ten times smaller and
-has decayed after 700 ns, and the parts start from its end state.
+The ring supply is settled once, in chan_settle.sp (regulator with the dummy ring
+running), and every conversion starts from that state. A first run of the shortest
+interval measures how far vring rises while both rings are parked in the reset at the
+start of the deck; the conversions then start vring low by that much.
 """
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 
@@ -27,115 +25,79 @@ STOP_PERIOD_NS = 1e3 / 15.4
 FASTEST_PERIOD_NS = 1e3 / (15.4 * 1.02)
 INTERVALS_NS = [2, 9, 16, 23, 30, 37, 44, 50]
 RANGE_NS = 57
-PARTS = [[2, 23, 44], [9, 30, 50], [16, 37, RANGE_NS]]
-FIRST_STOP_NS = 5.0
-SAMPLE_AFTER_NS = 12.0
-SIPM_PHOTONS = 20
-THRESHOLD = 4
+SETTLED = ("vring", "gate", "zero")
 
-# ring-supply code that gives 50 ps at each corner
-CORNER_CODE = {"tt": 41, "slow_cold": 59, "fast_hot": 13}
-SETTLE_NS = {"settle1": 250, "settle2": 700}
-SETTLE_AVERAGE_NS = 50
-
-LEVELS = ["bias", "fe", "disc", "reg_ota", "reg_string", "mgro_core", "sa_latch", "cnt_ls"]
-SPICE = ["reg", "gate", "counter", "always_on", "slicetimer_ana", "slicetimer"]
+# ngspice ends some failed runs with exit status 0, so its log is read too. A
+# singular matrix during gmin stepping is only a warning and is not matched.
+FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|\berror\b|\bfailed\b|fatal|"
+                     r"interrupted", re.IGNORECASE)
 
 
-def stop_edges(intervals):
-    # the range conversion follows the shortest stop period that the port allows,
-    # so its hit lands as close after the previous edge's dead time as it can
-    edges = [FIRST_STOP_NS]
-    for interval in intervals:
-        edges.append(edges[-1] + (FASTEST_PERIOD_NS if interval == RANGE_NS else STOP_PERIOD_NS))
-    return edges
-
-
-def min_gap(edges):
-    return min((b - a for a, b in zip(edges, edges[1:])), default=STOP_PERIOD_NS)
+class RunError(Exception):
+    pass
 
 
 def conversion_name(interval):
     return "c9" if interval == RANGE_NS else f"c{INTERVALS_NS.index(interval) + 1}"
 
 
-def pwl_pulses(edges_ns, high_ns, level):
-    points = ["0 0"]
-    for edge in edges_ns:
-        points += [f"{edge - 0.05:.4f}n 0", f"{edge + 0.05:.4f}n {level}",
-                   f"{edge + high_ns - 0.05:.4f}n {level}", f"{edge + high_ns + 0.05:.4f}n 0"]
-    return "pwl(" + " ".join(points) + ")"
+def assemble(template, title, header, netlist, stdcells, params):
+    """A runnable deck from a bench template: includes first, then PARAMS set on their .param lines."""
+    lines = template.replace("$ROOT", ROOT).splitlines()
+    body = lines[1:]
+    for name, value in params.items():
+        pattern = re.compile(rf"^\.param\s+(.*\b){name}\s*=\s*\S+")
+        hits = [k for k, line in enumerate(body) if pattern.match(line)]
+        if len(hits) != 1:
+            raise RunError(f"the template sets {name} on {len(hits)} .param lines, not one")
+        k = hits[0]
+        body[k] = re.sub(rf"\b{name}\s*=\s*\S+", f"{name} = {value}", body[k], count=1)
+    head = [title, f".include {header}", f".include {netlist}"]
+    if stdcells:
+        head.append(f".include {stdcells}")
+    return "\n".join(head + body) + "\n"
 
 
-def bits(value, width):
-    return [(value >> bit) & 1 for bit in range(width)]
+def failed(text, returncode):
+    """Why a run failed, or None: its exit status, then ngspice's error and abort messages."""
+    if returncode != 0:
+        return f"exit status {returncode}"
+    match = FAILURE.search(text)
+    return f"'{match.group(0)}' in its log" if match else None
 
 
-def settle_deck(corner, header, netlist, length, gate=None):
-    """Regulator with the dummy ring running for LENGTH ns; gate, where given, starts both gate-network nodes."""
-    code = CORNER_CODE[corner]
-    lines = [f"* chan settle at {corner}", f".include {header}", f".include {netlist}",
-             f".include {os.path.join(ROOT, 'spice', 'reg.spice')}", "",
-             "* supplies and static pins",
-             "vdd      vdd      0 {vdd}",
-             "ibias    0 ibias  10u",
-             "vref     vref_src 0 0.40",
-             "rref     vref_src vref 20k",
-             "vpd      pd       0 0",
-             "vpdb     pdb      0 {vdd}"]
-    for bit, value in enumerate(bits(code, 6)):
-        lines.append(f"vcode{bit}   vcode{bit}   0 {'{vdd}' if value else 0}")
-    lines += ["", "* regulator, main ring parked, dummy ring running with its latch loads",
-              "xbias    ibias nbias pd pdb vdd 0 bias",
-              "xreg     vref vring vring vcode5 vcode4 vcode3 vcode2 vcode1 vcode0 nbias pd pdb vdd 0 reg",
-              "ven_m    en_m     0 0",
-              "venb_m   enb_m    0 {vdd}",
-              "vpark_m  park_m   0 {vdd}",
-              "vparkb_m parkb_m  0 0",
-              "ven_d    en_d     0 {vdd}",
-              "venb_d   enb_d    0 0",
-              "vpark_d  park_d   0 0",
-              "vparkb_d parkb_d  0 {vdd}",
-              "xmain    en_m enb_m park_m parkb_m " + " ".join(f"n{k}" for k in range(9))
-              + " tap_m vring vdd 0 mgro_core",
-              "xdummy   en_d enb_d park_d parkb_d " + " ".join(f"d{k}" for k in range(9))
-              + " tap_d vring vdd 0 mgro_core"]
-    for k in range(9):
-        lines += [f"xload{k}a vdd d{k} vdd vdd sg13_lv_pmos w=1.0u  l=0.13u ng=1 m=1",
-                  f"xload{k}b vdd d{k} vdd vdd sg13_lv_pmos w=0.45u l=0.13u ng=1 m=1"]
-    lines += ["xrefhi   vring ref 0 rppd w=0.5e-6 l=77e-6 m=1 b=0",
-              "xreflo   ref   0   0 rppd w=0.5e-6 l=77e-6 m=1 b=0", "",
-              "* dummy ring started from a running pattern",
-              ".ic " + " ".join(f"v(d{k})={0.8 * (k % 2):.1f}" for k in range(9))]
-    if gate is not None:
-        lines.append(f".ic v(xreg.gate)={gate:.5f} v(xreg.zero)={gate:.5f}")
-    lines += ["", ".control", "set num_threads=1", "option klu",
-              "save v(vring) v(xreg.gate) v(xreg.zero)",
-              f"tran 50p {length}n"]
-    start = length - SETTLE_AVERAGE_NS
-    for name, node in (("vring", "v(vring)"), ("gate", "v(xreg.gate)"), ("zero", "v(xreg.zero)")):
-        lines.append(f"meas tran settled_{name} avg {node} from={start}n to={length}n")
-    lines += [f"meas tran settled_span pp v(vring) from={start}n to={length}n",
-              "rusage time", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def settle(folder, corner, header, netlist, run):
-    """Regulator state after the settle decks in turn; RUN(NAME) runs FOLDER/NAME.sp and gives its log."""
-    gate = None
-    for name, length in SETTLE_NS.items():
-        with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
-            handle.write(settle_deck(corner, header, netlist, length, gate))
-        state = settled_state(run(name))
-        gate = state["gate"]
-    return state
+def run_decks(folder, names, jobs):
+    """Run NAME.sp in FOLDER, JOBS at a time, one thread each; the logs' text by name."""
+    texts = {}
+    errors = []
+    for first in range(0, len(names), max(1, jobs)):
+        runs = []
+        for name in names[first:first + max(1, jobs)]:
+            log = open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8")
+            process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT)
+            runs.append((name, process, log))
+        for name, process, log in runs:
+            process.wait()
+            log.close()
+            with open(log.name, encoding="utf-8", errors="replace") as handle:
+                texts[name] = handle.read()
+            reason = failed(texts[name], process.returncode)
+            if reason:
+                errors.append(f"{name} failed ({reason}), see {log.name}")
+            for line in texts[name].splitlines():
+                if "Total analysis time" in line:
+                    print(f"{name}: {line.strip()}")
+    if errors:
+        raise RunError("; ".join(errors))
+    return texts
 
 
 def settled_state(text):
     """Regulator state at the end of the settle deck, as node voltages."""
     figures = chanfit.read_figures(text)
     state = {}
-    for name in ("vring", "gate", "zero", "span"):
+    for name in SETTLED + ("span",):
         key = f"settled_{name}"
         if key not in figures:
             raise chanfit.FitError(f"the settle deck did not print {key}")
@@ -145,78 +107,48 @@ def settled_state(text):
     return state
 
 
-def deck(part, intervals, corner, header, netlist, cosim, stdcells, state):
-    edges = stop_edges(intervals)
-    hits = [edges[k + 1] - interval for k, interval in enumerate(intervals)]
-    samples = [(conversion_name(interval), edges[k + 1] + SAMPLE_AFTER_NS, interval)
-               for k, interval in enumerate(intervals)]
-    samples.append(("empty", edges[0] + SAMPLE_AFTER_NS, None))
-    return channel_deck(f"chan part {part}", corner, header, netlist, cosim, stdcells, state,
-                        edges, hits, samples)
+def conversion_params(interval, state, offset=0.0):
+    params = {"interval": f"{interval}n", "vring_offset": f"{offset:.7f}"}
+    params.update({f"{name}_settled": f"{state[name]:.6f}" for name in SETTLED})
+    return params
 
 
-def channel_deck(title, corner, header, netlist, cosim, stdcells, state, edges, hits, samples):
-    """Whole-channel deck: stop edges and hit times in ns, samples as (name, ns, interval or None).
+def start_offset(text, state):
+    """The vring offset that brings the ring supply to its settled value when the dummy ring starts."""
+    figures = chanfit.read_figures(text)
+    if "vring_start" not in figures:
+        raise chanfit.FitError("the first run did not print vring_start")
+    return state["vring"] - figures["vring_start"]
 
-    Each sample prints NAME_code0..11 and NAME_valid, with NAME_interval_ns where an
-    interval is given, so chanfit reads it as a conversion.
-    """
-    code = CORNER_CODE[corner]
-    lines = [f"* {title} at {corner}",
-             f".include {header}", f".include {netlist}", f".include {stdcells}"]
-    lines += [f".include {os.path.join(ROOT, 'spice', name + '.spice')}" for name in SPICE]
-    lines += [f".include {os.path.join(ROOT, 'benches', 'sipm.inc')}", ""]
 
-    lines += ["* supplies and static pins",
-              "vdd      vdd      0 {vdd}",
-              "ibias    0 ibias  10u",
-              "vref     vref_src 0 0.40",
-              "rref     vref_src vref 20k",
-              "vpd      pd       0 0",
-              "vrst     rst_n    0 {vdd}",
-              "vcalen   cal_en   0 0",
-              "vcalst   cal_start 0 0",
-              "vbusy    busy     0 {vdd}",
-              "vload    load     0 0"]
-    for bit, value in enumerate(bits(code, 6)):
-        lines.append(f"vwork{bit}   work{bit}    0 {'{vdd}' if value else 0}")
-    for bit, value in enumerate(bits(THRESHOLD, 5)):
-        lines.append(f"vthr{bit}    thr{bit}     0 {'{vdd}' if value else 0}")
+def supply_lines(texts, state, offset):
+    """Worst distance of vring from its settled value at the dummy's start and at the hit, and its span."""
+    worst = {"vring_start": 0.0, "vring_hit": 0.0, "vring_span": 0.0}
+    for text in texts:
+        figures = chanfit.read_figures(text)
+        for name in worst:
+            if name not in figures:
+                raise chanfit.FitError(f"a conversion did not print {name}")
+            value = figures[name] if name == "vring_span" else figures[name] - state["vring"]
+            worst[name] = max(worst[name], value, key=abs)
+    return [f"settled_vring = {state['vring']:.5f}", f"settled_span_mv = {state['span'] * 1e3:.3f}",
+            f"vring_offset_mv = {offset * 1e3:.3f}",
+            f"start_error_mv = {worst['vring_start'] * 1e3:.3f}",
+            f"hit_error_mv = {worst['vring_hit'] * 1e3:.3f}",
+            f"vring_span_mv = {worst['vring_span'] * 1e3:.3f}"]
 
-    lines += ["", "* stop clock through 50 ohm",
-              f"vstop    stop_src 0 {pwl_pulses(edges, min(STOP_PERIOD_NS / 2, min_gap(edges) / 2), '{vdd}')}",
-              "rstop    stop_src stop 50", "",
-              "* SiPM hits"]
-    starts = " ".join(f"start{'' if k == 0 else k + 1}={hit:.4f}n" for k, hit in enumerate(hits))
-    lines += [f"xsipm    sipm_in sipm amp={SIPM_PHOTONS} {starts}", ""]
 
-    pins = ("sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start busy load "
-            "work5 work4 work3 work2 work1 work0 "
-            + " ".join(f"code{bit}" for bit in range(11, -1, -1)) + " valid ready cal_done vring vdd 0")
-    lines += ["xdut " + pins + " slicetimer", ""]
-
-    # steady state: the switched logic out of reset, idle, trial code selected
-    lines += ["* start in the running state with the code selected",
-              ".ic v(xdut.xana.xalways.xsync1.net5)={vdd} v(xdut.xana.xalways.xsync2.net5)={vdd}",
-              ".ic v(xdut.xana.xgate.xrun.net5)=0 v(xdut.xana.xgate.xstopped.net5)=0",
-              ".ic v(xdut.xana.xgate.xstarted.net5)=0",
-              f".ic v(vring)={state['vring']:.5f} v(xdut.xana.xreg.gate)={state['gate']:.5f}"
-              f" v(xdut.xana.xreg.zero)={state['zero']:.5f}",
-              ".ic " + " ".join(f"v(xdut.xana.d{k})={0.8 * (k % 2):.1f}" for k in range(9)), ""]
-
-    lines.append(f'.model readout_logic d_cosim simulation="ivlng" sim_args=["{cosim}"]')
-    end = max(time for _, time, _ in samples) + 1
-    control = [".control", "set num_threads=1", "option klu",
-               "save v(vring) v(valid)" + "".join(f" v(code{bit})" for bit in range(12)),
-               f"tran 50p {end:.3f}n"]
-    for name, time, interval in samples:
-        if interval is not None:
-            control.append(f"echo {name}_interval_ns = {interval}")
-        control += [f"meas tran {name}_code{bit} find v(code{bit}) at={time:.4f}n" for bit in range(12)]
-        control.append(f"meas tran {name}_valid find v(valid) at={time:.4f}n")
-    control.append(f"meas tran vring_span pp v(vring) from={edges[0]:.4f}n to={end:.3f}n")
-    control += ["rusage time", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
+def collate(texts):
+    """The figures of every conversion under its conversion's name, as chanfit reads them."""
+    lines = []
+    for interval, text in texts:
+        figures = chanfit.read_figures(text)
+        name = conversion_name(interval)
+        if figures.get("interval_ns") is None or abs(figures["interval_ns"] - interval) > 1e-6:
+            raise chanfit.FitError(f"the run of {interval} ns did not print its interval")
+        for key, value in figures.items():
+            lines.append(f"{name}_{key} = {value!r}")
+    return "\n".join(lines) + "\n"
 
 
 def judge(text, vdd):
@@ -243,95 +175,63 @@ def judge(text, vdd):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cosim", default=os.path.join(ROOT, "build", "rtl", "readout_ready1.vvp"))
-    parser.add_argument("--jobs", type=int, default=len(PARTS), help="parts run at once, one thread each")
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--jobs", type=int, default=3, help="conversions run at once, one thread each")
+    parser.add_argument("--intervals", type=float, nargs="+", default=INTERVALS_NS + [RANGE_NS],
+                        help=argparse.SUPPRESS)
     args = parser.parse_args(argv)
 
     try:
         folder = os.environ["SIGNOFF_DIR"]
-        corner = os.environ["SIGNOFF_CORNER"]
         vdd = float(os.environ["SIGNOFF_VDD"])
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         print(f"chan: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    if corner not in CORNER_CODE:
-        print(f"chan: no ring-supply code for corner {corner}", file=sys.stderr)
-        return 1
     stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
                             "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
-    for path in (args.cosim, stdcells):
+    cosim = os.path.join(ROOT, "build", "rtl", "readout_ready1.vvp")
+    for path in (cosim, stdcells):
         if not os.path.isfile(path):
             print(f"chan: {path} does not exist", file=sys.stderr)
             return 1
-
-    def run_one(name):
-        texts = run_decks(folder, [name])
-        if texts is None:
-            raise chanfit.FitError(f"the deck {name} failed")
-        return texts[name]
+    with open(os.path.join(HERE, "chan_settle.sp"), encoding="utf-8") as handle:
+        settle_template = handle.read()
+    with open(os.path.join(HERE, "chan.sp"), encoding="utf-8") as handle:
+        template = handle.read()
 
     try:
-        state = settle(folder, corner, header, netlist, run_one)
-    except chanfit.FitError as error:
+        with open(os.path.join(folder, "settle.sp"), "w", encoding="utf-8") as handle:
+            handle.write(assemble(settle_template, "* chan settle", header, netlist, None, {}))
+        state = settled_state(run_decks(folder, ["settle"], 1)["settle"])
+
+        first = min(INTERVALS_NS)
+        with open(os.path.join(folder, "offset.sp"), "w", encoding="utf-8") as handle:
+            handle.write(assemble(template, f"* chan {first} ns, start offset", header, netlist, stdcells,
+                                  conversion_params(first, state)))
+        offset = start_offset(run_decks(folder, ["offset"], 1)["offset"], state)
+
+        names = {}
+        for interval in args.intervals:
+            interval = int(interval) if float(interval).is_integer() else interval
+            name = conversion_name(interval)
+            names[name] = interval
+            with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
+                handle.write(assemble(template, f"* chan {interval} ns", header, netlist, stdcells,
+                                      conversion_params(interval, state, offset)))
+        texts = run_decks(folder, list(names), args.jobs)
+        collated = collate([(interval, texts[name]) for name, interval in names.items()])
+        supply = supply_lines([texts[name] for name in names], state, offset)
+        if len(names) < len(INTERVALS_NS) + 1:
+            print(collated + "\n".join(supply))
+            return 0
+        lines = judge(collated, vdd)
+    except (OSError, RunError, chanfit.FitError) as error:
         print(f"chan: {error}", file=sys.stderr)
         return 1
-
-    names = []
-    for part, intervals in enumerate(PARTS, start=1):
-        names.append(f"part{part}")
-        with open(os.path.join(folder, f"part{part}.sp"), "w", encoding="utf-8") as handle:
-            handle.write(deck(part, intervals, corner, header, netlist, args.cosim, stdcells, state))
-    texts = run_decks(folder, names, args.jobs)
-    if texts is None:
-        return 1
-
-    try:
-        lines = judge("".join(texts[name] for name in names), vdd)
-        spans = [chanfit.read_figures(texts[name]).get("vring_span") for name in names]
-        if None in spans:
-            raise chanfit.FitError("a part did not print vring_span")
-    except chanfit.FitError as error:
-        print(f"chan: {error}", file=sys.stderr)
-        return 1
-    lines += [f"settled_vring = {state['vring']:.5f}", f"settled_span_mv = {state['span'] * 1e3:.3f}",
-              f"vring_span_mv = {max(spans) * 1e3:.3f}"]
-    print("\n".join(lines))
+    print("\n".join(lines + supply))
     return 0
-
-
-def run_decks(folder, names, jobs=None):
-    """Run NAME.sp, JOBS at a time (all by default), one thread each; the logs' text, or None when one failed."""
-    jobs = len(names) if jobs is None else max(1, jobs)
-    texts = {}
-    failed = False
-    for first in range(0, len(names), jobs):
-        failed |= not run_batch(folder, names[first:first + jobs], texts)
-    return None if failed else texts
-
-
-def run_batch(folder, names, texts):
-    """Run NAME.sp in parallel and put each log's text into TEXTS; False when one failed."""
-    runs = []
-    for name in names:
-        log = open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8")
-        runs.append((name, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
-                                            stderr=subprocess.STDOUT), log))
-    failed = False
-    for name, process, log in runs:
-        process.wait()
-        log.close()
-        with open(log.name, encoding="utf-8", errors="replace") as handle:
-            texts[name] = handle.read()
-        if process.returncode != 0 or "Error" in texts[name]:
-            print(f"chan: {name} failed, see {log.name}", file=sys.stderr)
-            failed = True
-        for line in texts[name].splitlines():
-            if "Total analysis time" in line or "Total elapsed time" in line:
-                print(f"{name}: {line.strip()}")
-    return not failed
 
 
 if __name__ == "__main__":

@@ -20,18 +20,30 @@ vchip    vchip    0 {vdd}
 xbias    ibias vchip chip_bias
 vref     vref_src 0 0.40
 rref     vref_src vref 20k
-vpd      pd       0 0
-vrst     rst_n    0 {vdd}
-vcalen   cal_en   0 0
-vcalst   cal_start 0 0
-vbusy    busy     0 {vdd}
-vload    load     0 0
-vwork5   work5    0 {vdd}
-vwork4   work4    0 0
-vwork3   work3    0 {vdd}
-vwork2   work2    0 0
-vwork1   work1    0 0
-vwork0   work0    0 {vdd}
+vpd      pd_src    0 0
+rpd      pd_src    pd 50
+vrst     rst_n_src 0 {vdd}
+rrst     rst_n_src rst_n 50
+vcalen   cal_en_src 0 0
+rcalen   cal_en_src cal_en 50
+vcalst   cal_start_src 0 0
+rcalst   cal_start_src cal_start 50
+vbusy    busy_src  0 {vdd}
+rbusy    busy_src  busy 50
+vload    load_src  0 0
+rload    load_src  load 50
+vwork5   work5_src 0 {vdd}
+rwork5   work5_src work5 50
+vwork4   work4_src 0 0
+rwork4   work4_src work4 50
+vwork3   work3_src 0 {vdd}
+rwork3   work3_src work3 50
+vwork2   work2_src 0 0
+rwork2   work2_src work2 50
+vwork1   work1_src 0 0
+rwork1   work1_src work1 50
+vwork0   work0_src 0 {vdd}
+rwork0   work0_src work0 50
 vthr4    thr4     0 0
 vthr3    thr3     0 0
 vthr2    thr2     0 {vdd}

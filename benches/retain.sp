@@ -14,21 +14,31 @@ vstop    stop_src 0 pulse(0 {vdd} 10n 100p 100p 32.37n 64.94n)
 rstop    stop_src stop_gated 50
 
 * power-on reset, then two pd periods
-vrst     rst_n    0 pwl(0 0 3n 0 3.1n {vdd})
-vpd      pd       0 pwl(0 0 500n 0 500.1n {vdd} 2500n {vdd} 2500.1n 0 3000n 0 3000.1n {vdd})
+vrst     rst_n_src 0 pwl(0 0 3n 0 3.1n {vdd})
+rrst     rst_n_src rst_n 50
+vpd      pd_src    0 pwl(0 0 500n 0 500.1n {vdd} 2500n {vdd} 2500.1n 0 3000n 0 3000.1n {vdd})
+rpd      pd_src    pd 50
 
 * code 42 written at 200 ns, trial 21 selected from 300 ns, code 21 written at 2800 ns,
 * and a load pulse of code 63 at 3500 ns while powered down
-vbusy    busy     0 pwl(0 0 300n 0 300.1n {vdd} 2600n {vdd} 2600.1n 0)
-vload    load     0 pwl(0 0 200n 0 200.1n {vdd} 204n {vdd} 204.1n 0
+vbusy    busy_src  0 pwl(0 0 300n 0 300.1n {vdd} 2600n {vdd} 2600.1n 0)
+rbusy    busy_src  busy 50
+vload    load_src  0 pwl(0 0 200n 0 200.1n {vdd} 204n {vdd} 204.1n 0
 +                       2800n 0 2800.1n {vdd} 2804n {vdd} 2804.1n 0
 +                       3500n 0 3500.1n {vdd} 3504n {vdd} 3504.1n 0)
-vwork5   work5    0 pwl(0 {vdd} 250n {vdd} 250.1n 0 2700n 0 2700.1n 0 3400n 0 3400.1n {vdd})
-vwork4   work4    0 pwl(0 0 250n 0 250.1n {vdd} 2700n {vdd} 2700.1n {vdd} 3400n {vdd} 3400.1n {vdd})
-vwork3   work3    0 pwl(0 {vdd} 250n {vdd} 250.1n 0 2700n 0 2700.1n 0 3400n 0 3400.1n {vdd})
-vwork2   work2    0 pwl(0 0 250n 0 250.1n {vdd} 2700n {vdd} 2700.1n {vdd} 3400n {vdd} 3400.1n {vdd})
-vwork1   work1    0 pwl(0 {vdd} 250n {vdd} 250.1n 0 2700n 0 2700.1n 0 3400n 0 3400.1n {vdd})
-vwork0   work0    0 pwl(0 0 250n 0 250.1n {vdd} 2700n {vdd} 2700.1n {vdd} 3400n {vdd} 3400.1n {vdd})
+rload    load_src  load 50
+vwork5   work5_src 0 pwl(0 {vdd} 250n {vdd} 250.1n 0 2700n 0 2700.1n 0 3400n 0 3400.1n {vdd})
+rwork5   work5_src work5 50
+vwork4   work4_src 0 pwl(0 0 250n 0 250.1n {vdd} 2700n {vdd} 2700.1n {vdd} 3400n {vdd} 3400.1n {vdd})
+rwork4   work4_src work4 50
+vwork3   work3_src 0 pwl(0 {vdd} 250n {vdd} 250.1n 0 2700n 0 2700.1n 0 3400n 0 3400.1n {vdd})
+rwork3   work3_src work3 50
+vwork2   work2_src 0 pwl(0 0 250n 0 250.1n {vdd} 2700n {vdd} 2700.1n {vdd} 3400n {vdd} 3400.1n {vdd})
+rwork2   work2_src work2 50
+vwork1   work1_src 0 pwl(0 {vdd} 250n {vdd} 250.1n 0 2700n 0 2700.1n 0 3400n 0 3400.1n {vdd})
+rwork1   work1_src work1 50
+vwork0   work0_src 0 pwl(0 0 250n 0 250.1n {vdd} 2700n {vdd} 2700.1n {vdd} 3400n {vdd} 3400.1n {vdd})
+rwork0   work0_src work0 50
 
 * readout outputs as the switched logic leaves them
 vraw     raw      0 0

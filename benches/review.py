@@ -75,9 +75,9 @@ class ReviewError(Exception):
 # Deck building
 # ---------------------------------------------------------------------------
 
-def timeline(periods, first_edge=chan.FIRST_STOP_NS):
+def timeline(periods, first_edge=None):
     """Stop edges, hit times and samples of periods given as (name, length, hit after the opening edge)."""
-    edges = [first_edge]
+    edges = [FIRST_STOP_NS if first_edge is None else first_edge]
     hits = []
     samples = []
     for name, length, hit_after in periods:
@@ -96,7 +96,7 @@ def timeline(periods, first_edge=chan.FIRST_STOP_NS):
 
 
 def extend_deck(text, nodes, measures):
-    """Adds saved nodes and measures to a deck written by chan.channel_deck."""
+    """Adds saved nodes and measures to a deck written by channel_deck."""
     save = "save v(vring) v(valid)"
     end = "rusage time\n"
     if text.count(save) != 1 or text.count(end) != 1:
@@ -131,6 +131,99 @@ def wake_deck(template, period_ns, header, netlist, stdcells, root=ROOT):
     body = PERIOD_LINE.sub(f".param period = {period_ns:.4f}n", body)
     includes = [f".include {header}", f".include {netlist}", f".include {stdcells}"]
     return "\n".join([title] + includes + [body.replace("$ROOT", root)])
+
+
+# ---------------------------------------------------------------------------
+# Whole-channel decks of several conversions
+# ---------------------------------------------------------------------------
+# These decks start the switched logic from initial conditions on flip-flop nodes,
+# unlike chan.sp, which brings its state in through the pins.
+
+FIRST_STOP_NS = 5.0
+SIPM_PHOTONS = 20
+THRESHOLD = 4
+CORNER_CODE = {"tt": 41, "slow_cold": 59, "fast_hot": 13}
+SPICE = ["reg", "gate", "counter", "always_on", "slicetimer_ana", "slicetimer"]
+
+
+def min_gap(edges):
+    return min((b - a for a, b in zip(edges, edges[1:])), default=chan.STOP_PERIOD_NS)
+
+
+def pwl_pulses(edges_ns, high_ns, level):
+    points = ["0 0"]
+    for edge in edges_ns:
+        points += [f"{edge - 0.05:.4f}n 0", f"{edge + 0.05:.4f}n {level}",
+                   f"{edge + high_ns - 0.05:.4f}n {level}", f"{edge + high_ns + 0.05:.4f}n 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def channel_deck(title, corner, header, netlist, cosim, stdcells, state, edges, hits, samples):
+    """Whole-channel deck: stop edges and hit times in ns, samples as (name, ns, interval or None).
+
+    Each sample prints NAME_code0..11 and NAME_valid, with NAME_interval_ns where an
+    interval is given, so chanfit reads it as a conversion.
+    """
+    code = CORNER_CODE[corner]
+    lines = [f"* {title} at {corner}",
+             f".include {header}", f".include {netlist}", f".include {stdcells}"]
+    lines += [f".include {os.path.join(ROOT, 'spice', name + '.spice')}" for name in SPICE]
+    lines += [f".include {os.path.join(ROOT, 'benches', 'sipm.inc')}", ""]
+
+    lines += ["* supplies and static pins",
+              "vdd      vdd      0 {vdd}",
+              "ibias    0 ibias  10u",
+              "vref     vref_src 0 0.40",
+              "rref     vref_src vref 20k",
+              "vpd      pd       0 0",
+              "vrst     rst_n    0 {vdd}",
+              "vcalen   cal_en   0 0",
+              "vcalst   cal_start 0 0",
+              "vbusy    busy     0 {vdd}",
+              "vload    load     0 0"]
+    for bit, value in enumerate(bits(code, 6)):
+        lines.append(f"vwork{bit}   work{bit}    0 {'{vdd}' if value else 0}")
+    for bit, value in enumerate(bits(THRESHOLD, 5)):
+        lines.append(f"vthr{bit}    thr{bit}     0 {'{vdd}' if value else 0}")
+
+    lines += ["", "* stop clock through 50 ohm",
+              f"vstop    stop_src 0 {pwl_pulses(edges, min(chan.STOP_PERIOD_NS / 2, min_gap(edges) / 2), '{vdd}')}",
+              "rstop    stop_src stop 50", "",
+              "* SiPM hits"]
+    starts = " ".join(f"start{'' if k == 0 else k + 1}={hit:.4f}n" for k, hit in enumerate(hits))
+    lines += [f"xsipm    sipm_in sipm amp={SIPM_PHOTONS} {starts}", ""]
+
+    pins = ("sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start busy load "
+            "work5 work4 work3 work2 work1 work0 "
+            + " ".join(f"code{bit}" for bit in range(11, -1, -1)) + " valid ready cal_done vring vdd 0")
+    lines += ["xdut " + pins + " slicetimer", ""]
+
+    # steady state: the switched logic out of reset, idle, trial code selected
+    lines += ["* start in the running state with the code selected",
+              ".ic v(xdut.xana.xalways.xsync1.net5)={vdd} v(xdut.xana.xalways.xsync2.net5)={vdd}",
+              ".ic v(xdut.xana.xgate.xrun.net5)=0 v(xdut.xana.xgate.xstopped.net5)=0",
+              ".ic v(xdut.xana.xgate.xstarted.net5)=0",
+              f".ic v(vring)={state['vring']:.5f} v(xdut.xana.xreg.gate)={state['gate']:.5f}"
+              f" v(xdut.xana.xreg.zero)={state['zero']:.5f}",
+              ".ic " + " ".join(f"v(xdut.xana.d{k})={0.8 * (k % 2):.1f}" for k in range(9)), ""]
+
+    lines.append(f'.model readout_logic d_cosim simulation="ivlng" sim_args=["{cosim}"]')
+    end = max(time for _, time, _ in samples) + 1
+    control = [".control", "set num_threads=1", "option klu",
+               "save v(vring) v(valid)" + "".join(f" v(code{bit})" for bit in range(12)),
+               f"tran 50p {end:.3f}n"]
+    for name, time, interval in samples:
+        if interval is not None:
+            control.append(f"echo {name}_interval_ns = {interval}")
+        control += [f"meas tran {name}_code{bit} find v(code{bit}) at={time:.4f}n" for bit in range(12)]
+        control.append(f"meas tran {name}_valid find v(valid) at={time:.4f}n")
+    control.append(f"meas tran vring_span pp v(vring) from={edges[0]:.4f}n to={end:.3f}n")
+    control += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
 
 
 # ---------------------------------------------------------------------------
@@ -234,7 +327,7 @@ class Run:
             self.netlist = environ["SIGNOFF_NETLIST"]
         except KeyError as error:
             raise ReviewError(f"{error.args[0]} is not set") from error
-        if self.corner not in chan.CORNER_CODE:
+        if self.corner not in CORNER_CODE:
             raise ReviewError(f"no ring-supply code for corner {self.corner}")
         self.cosim = cosim
         self.stdcells = os.path.join(environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
@@ -255,14 +348,14 @@ class Run:
 
     def settle(self):
         """The regulator's running state, settled in chan's decks one after the other."""
-        def run_one(name):
-            text, self.cpu[name] = run_decks(self.folder, [name])[name]
-            return text
-
-        return chan.settle(self.folder, self.corner, self.header, self.netlist, run_one)
+        with open(os.path.join(HERE, "chan_settle.sp"), encoding="utf-8") as handle:
+            self.write("settle", chan.assemble(handle.read(), "* review settle", self.header,
+                                               self.netlist, None, {}))
+        text, self.cpu["settle"] = run_decks(self.folder, ["settle"])["settle"]
+        return chan.settled_state(text)
 
     def channel(self, name, edges, hits, samples, state):
-        return chan.channel_deck(name, self.corner, self.header, self.netlist, self.cosim,
+        return channel_deck(name, self.corner, self.header, self.netlist, self.cosim,
                                  self.stdcells, state, edges, hits, samples)
 
     def cpu_lines(self):

@@ -2,23 +2,22 @@ wake bench
 * ---------------------------------------------------------------------------
 * wake.sp    power-down release to a settled ring supply and a valid code
 * ---------------------------------------------------------------------------
-* The macro sits in power-down with its corner's code held and is released 0.1 ns after
-* a stop edge, with the stop clock at its slowest (15.09 MHz), the late case
-* for the first valid code. A 30 ns interval is converted in every period.
-* wake_ns is the later of two times after release: the ring supply staying
-* within 1 % of its value at 980 to 1000 ns, and valid rising.
+* The macro sits in power-down with its corner's code held and is released
+* 0.1 ns after a stop edge, the late case for the first valid code, with the
+* stop clock at its slowest (15.09 MHz) by default. A hit comes 30 ns before
+* every stop edge from the first one after release. The run ends just after
+* the stop edge that gives the first valid code in the plan, and vring, ready,
+* valid and run are written out for benches/wake.py.
 
-.param period = 66.26n
+.param period  = 66.26n
 .param release = 10.1n
+.param edges   = 7
 
-* held code: the ring-supply code of 50 ps at the corner, told apart by the supply
-.param code = {vdd < 1.1 ? 59 : vdd > 1.3 ? 13 : 41}
-.param bit5 = {floor(code/32)}
-.param bit4 = {floor(code/16) - 2*floor(code/32)}
-.param bit3 = {floor(code/8) - 2*floor(code/16)}
-.param bit2 = {floor(code/4) - 2*floor(code/8)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit0 = {code - 2*floor(code/2)}
+.param first = {release - 0.1n}
+.param stop_time = {first + edges*period + 10n}
+.csparam t_stop = {stop_time}
+.csparam release_ns = {release*1e9}
+.csparam period_ns = {period*1e9}
 
 .include $ROOT/spice/reg.spice
 .include $ROOT/spice/gate.spice
@@ -27,39 +26,58 @@ wake bench
 .include $ROOT/spice/slicetimer_ana.spice
 .include $ROOT/spice/slicetimer.spice
 .include $ROOT/benches/chip.inc
+.include $ROOT/benches/corner_code.inc
 
-* supplies and static pins
+* supplies and bias
 vdd      vdd      0 {vdd}
 vchip    vchip    0 {vdd}
 xbias    ibias vchip chip_bias
 vref     vref_src 0 0.40
 rref     vref_src vref 20k
-vpd      pd       0 pwl(0 {vdd} {release} {vdd} {release+0.1n} 0)
-vrst     rst_n    0 {vdd}
-vcalen   cal_en   0 0
-vcalst   cal_start 0 0
-vbusy    busy     0 0
-vload    load     0 0
-vwork5   work5    0 0
-vwork4   work4    0 0
-vwork3   work3    0 0
-vwork2   work2    0 0
-vwork1   work1    0 0
-vwork0   work0    0 0
+
+* control pins through 50 ohm
+vpd      pd_src   0 pwl(0 {vdd} {release-0.05n} {vdd} {release+0.05n} 0)
+rpd      pd_src   pd 50
+vrst     rst_src  0 {vdd}
+rrst     rst_src  rst_n 50
+vcalen   calen_src 0 0
+rcalen   calen_src cal_en 50
+vcalst   calst_src 0 0
+rcalst   calst_src cal_start 50
+vbusy    busy_src 0 0
+rbusy    busy_src busy 50
+vload    load_src 0 0
+rload    load_src load 50
+vwork5   work5_src 0 0
+rwork5   work5_src work5 50
+vwork4   work4_src 0 0
+rwork4   work4_src work4 50
+vwork3   work3_src 0 0
+rwork3   work3_src work3 50
+vwork2   work2_src 0 0
+rwork2   work2_src work2 50
+vwork1   work1_src 0 0
+rwork1   work1_src work1 50
+vwork0   work0_src 0 0
+rwork0   work0_src work0 50
+
+* threshold 4, static
 vthr4    thr4     0 0
 vthr3    thr3     0 0
 vthr2    thr2     0 {vdd}
 vthr1    thr1     0 0
 vthr0    thr0     0 0
 
-* stop clock through 50 ohm, first edge at 10 ns
-vstop    stop_src 0 pulse(0 {vdd} 10n 100p 100p {period/2} {period})
+* stop clock through 50 ohm
+vstop    stop_src 0 pulse(0 {vdd} {first} 100p 100p {period/2} {period})
 rstop    stop_src stop 50
 
-* a hit 30 ns before stop edges 8 to 15 after release
-xsipm    sipm_in sipm amp=20 start={10n+8*period-30n} start2={10n+9*period-30n}
-+        start3={10n+10*period-30n} start4={10n+11*period-30n} start5={10n+12*period-30n}
-+        start6={10n+13*period-30n} start7={10n+14*period-30n} start8={10n+15*period-30n}
+* a hit 30 ns before every stop edge after release
+xsipm    sipm_in sipm amp=20 start={first+period-30n} start2={first+2*period-30n}
++        start3={first+3*period-30n} start4={first+4*period-30n} start5={first+5*period-30n}
++        start6={first+6*period-30n} start7={first+7*period-30n} start8={first+8*period-30n}
++        start9={first+9*period-30n} start10={first+10*period-30n}
++        start11={first+11*period-30n} start12={first+12*period-30n}
 
 xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start busy load
 +    work5 work4 work3 work2 work1 work0
@@ -80,20 +98,13 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 .control
 set num_threads=1
 option klu
-save v(vring) v(valid) v(ready) v(pd)
-tran 50p 1010n
-meas tran vring_final avg v(vring) from=980n to=1000n
-meas tran t_ready when v(ready)=0.6 rise=1
-meas tran t_valid when v(valid)=0.6 rise=1
-let outside = abs(v(vring) - vring_final) gt 0.01 * vring_final
-let t_settled = vecmax(outside * time)
-let release_s = 10.1e-9
-let settled_ns = (t_settled - release_s) * 1e9
-let ready_ns = (t_ready - release_s) * 1e9
-let valid_ns = (t_valid - release_s) * 1e9
-let wake_ns = 0.5 * (settled_ns + valid_ns + abs(settled_ns - valid_ns))
-let ready_margin_ns = ready_ns - settled_ns
-print settled_ns ready_ns valid_ns wake_ns ready_margin_ns
+save v(vring) v(valid) v(ready) v(xdut.xana.run)
+tran 50p $&t_stop
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(vring) v(ready) v(valid) v(xdut.xana.run)
+echo release_ns = $&release_ns
+echo period_ns = $&period_ns
 rusage time
 .endc
 .end

@@ -12,12 +12,13 @@ the first and the last conversion is printed in LSB.
 """
 
 import argparse
+import math
 import os
 import re
 import sys
 
 CODE_BITS = 12
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)")
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(.*)$")
 
 
 class FitError(Exception):
@@ -25,15 +26,19 @@ class FitError(Exception):
 
 
 def read_figures(text):
+    """Every 'name = number' line of a log. A value that is not one whole finite number fails."""
     figures = {}
     for line in text.splitlines():
         match = LINE.match(line)
         if not match:
             continue
         try:
-            figures[match.group(1).lower()] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError as error:
             raise FitError(f"unreadable number in: {line.strip()}") from error
+        if not math.isfinite(value):
+            raise FitError(f"not a finite number in: {line.strip()}")
+        figures[match.group(1).lower()] = value
     return figures
 
 

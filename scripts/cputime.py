@@ -63,6 +63,18 @@ def report(folder):
     return lines
 
 
+def summary(folders):
+    """Total deck time of all runs in FOLDERS, and the longest deck, as one line."""
+    decks = [(f"{os.path.basename(folder)}/{bench}/{run}/{deck}", seconds)
+             for folder in folders for bench, run, times in bench_runs(folder) for deck, seconds in times]
+    if not decks:
+        raise CpuTimeError("no deck printed its CPU time")
+    name, longest = max(decks, key=lambda item: item[1])
+    total = sum(seconds for _, seconds in decks)
+    return (f"ngspice CPU time: {total / 60:.1f} min in {len(decks)} deck(s), "
+            f"longest {name} {longest / 60:.1f} min")
+
+
 def main(argv):
     if len(argv) < 2:
         print(__doc__.strip(), file=sys.stderr)
@@ -71,6 +83,7 @@ def main(argv):
         for folder in argv[1:]:
             print(f"CPU time of {folder}")
             print("\n".join(report(folder)))
+        print(summary(argv[1:]))
     except CpuTimeError as error:
         print(f"cputime: {error}", file=sys.stderr)
         return 1

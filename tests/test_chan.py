@@ -2,8 +2,12 @@
 # test_chan.py    known answers for the whole-channel bench's judgement
 # ---------------------------------------------------------------------------
 
+import contextlib
+import io
 import os
+import shutil
 import sys
+import tempfile
 import unittest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
@@ -11,6 +15,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import chan  # noqa: E402
 import chanfit  # noqa: E402
 from test_chanfit import deck_log, VDD  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 
 def figures(text):
@@ -50,22 +56,117 @@ class Judge(unittest.TestCase):
             chan.judge(deck_log(points), VDD)
 
 
-class Schedule(unittest.TestCase):
+class Deck(unittest.TestCase):
 
-    def test_range_hit_after_dead_time(self):
-        part = next(part for part in chan.PARTS if chan.RANGE_NS in part)
-        self.assertEqual(part[-1], chan.RANGE_NS)
-        edges = chan.stop_edges(part)
-        last = len(part)
-        self.assertAlmostEqual(edges[last] - edges[last - 1], 1e3 / (15.4 * 1.02))
-        self.assertAlmostEqual(edges[1] - edges[0], 1e3 / 15.4)
-        hit_after_edge = edges[last] - chan.RANGE_NS - edges[last - 1]
-        self.assertGreater(hit_after_edge, 6.3)
-        self.assertLess(hit_after_edge, 6.7)
+    TEMPLATE = "\n".join(["chan bench", ".param interval = 30n",
+                          ".param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30",
+                          ".param vring_offset = 0", ".include $ROOT/spice/reg.spice", ".end"])
 
-    def test_every_interval_once(self):
-        spec = sorted(t for part in chan.PARTS for t in part if t != chan.RANGE_NS)
-        self.assertEqual(spec, chan.INTERVALS_NS)
+    def test_parameters_and_includes(self):
+        state = {"vring": 0.7767938, "gate": 0.5997272, "zero": 0.6057141}
+        text = chan.assemble(self.TEMPLATE, "* chan 9 ns", "h.sp", "n.sp", "s.sp",
+                             chan.conversion_params(9, state))
+        lines = text.splitlines()
+        self.assertEqual(lines[:4], ["* chan 9 ns", ".include h.sp", ".include n.sp", ".include s.sp"])
+        self.assertIn(".param interval = 9n", lines)
+        self.assertIn(".param vring_settled = 0.776794 gate_settled = 0.599727 zero_settled = 0.605714",
+                      lines)
+        self.assertIn(".param vring_offset = 0.0000000", lines)
+        self.assertIn(f".include {chan.ROOT}/spice/reg.spice", lines)
+        self.assertNotIn("chan bench", text)
+
+    def test_unknown_parameter_fails(self):
+        with self.assertRaises(chan.RunError):
+            chan.assemble(self.TEMPLATE, "* t", "h", "n", None, {"period": "5n"})
+
+    def test_bench_deck_has_each_parameter_once(self):
+        with open(os.path.join(chan.HERE, "chan.sp"), encoding="utf-8") as handle:
+            text = chan.assemble(handle.read(), "* t", "h", "n", "s",
+                                 chan.conversion_params(57, {"vring": 0.8, "gate": 0.5, "zero": 0.5}))
+        self.assertIn(".param interval = 57n", text)
+
+    def test_conversion_names(self):
+        self.assertEqual(chan.conversion_name(2), "c1")
+        self.assertEqual(chan.conversion_name(50), "c8")
+        self.assertEqual(chan.conversion_name(chan.RANGE_NS), "c9")
+
+
+class Collate(unittest.TestCase):
+
+    def run_log(self, interval, code, valid=True):
+        lines = [f"interval_ns = {interval}"]
+        lines += [f"code{bit}               =  {VDD if code >> bit & 1 else 0.0:.6e}"
+                  for bit in range(chanfit.CODE_BITS)]
+        lines += [f"valid = {VDD if valid else 0.0}", "vring_span = 1.0e-04"]
+        return "\n".join(lines)
+
+    def test_known_answer_through_judge(self):
+        texts = [(t, self.run_log(t, 20 * t + (3 if t == 23 else 0))) for t in chan.INTERVALS_NS]
+        texts.append((chan.RANGE_NS, self.run_log(chan.RANGE_NS, 20 * chan.RANGE_NS)))
+        result = figures(chan.judge(chan.collate(texts), VDD))
+        self.assertEqual(result["max_error_lsb"], "3.0000")
+        self.assertEqual(result["lsb_ps"], "50.000")
+        self.assertEqual(result["code_4"], "463")
+
+    def test_wrong_interval_fails(self):
+        with self.assertRaises(chanfit.FitError):
+            chan.collate([(9, self.run_log(16, 320))])
+
+
+class Supply(unittest.TestCase):
+
+    STATE = {"vring": 0.7775, "gate": 0.6, "zero": 0.6, "span": 1e-5}
+
+    def test_offset_known_answer(self):
+        offset = chan.start_offset("vring_start = 0.7798\n", self.STATE)
+        self.assertAlmostEqual(offset, -0.0023)
+
+    def test_offset_missing_fails(self):
+        with self.assertRaises(chanfit.FitError):
+            chan.start_offset("vring_hit = 0.7798\n", self.STATE)
+
+    def test_worst_either_order(self):
+        low = "vring_start = 0.7774\nvring_hit = 0.7770\nvring_span = 2e-4\n"
+        high = "vring_start = 0.7778\nvring_hit = 0.7776\nvring_span = 5e-4\n"
+        for texts in ([low, high], [high, low]):
+            result = figures(chan.supply_lines(texts, self.STATE, -0.0023))
+            self.assertEqual(result["start_error_mv"], "0.300")
+            self.assertEqual(result["hit_error_mv"], "-0.500")
+            self.assertEqual(result["vring_span_mv"], "0.500")
+            self.assertEqual(result["vring_offset_mv"], "-2.300")
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(chanfit.FitError):
+            chan.supply_lines(["vring_start = 0.7774\nvring_span = 2e-4\n"], self.STATE, 0.0)
+
+
+class Failure(unittest.TestCase):
+
+    def test_gmin_warning_passes(self):
+        self.assertIsNone(chan.failed("Warning: singular matrix:  check node xdut.xana.xreg.tap\n", 0))
+
+    def test_exit_status(self):
+        self.assertIsNotNone(chan.failed("No. of Data Rows : 12\n", 1))
+        self.assertIsNone(chan.failed("No. of Data Rows : 12\n", 0))
+
+    def test_abort_messages(self):
+        for message in ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08",
+                        "tran simulation(s) aborted", "Error: no such vector as v(b).",
+                        " meas tran code0 find v(b) at=5n failed!"):
+            self.assertIsNotNone(chan.failed(f"Circuit: x\n{message}\n", 0), message)
+
+    def run_case(self, name):
+        with tempfile.TemporaryDirectory() as folder:
+            shutil.copy(os.path.join(CASES, f"{name}.sp"), folder)
+            with contextlib.redirect_stdout(io.StringIO()):
+                return chan.run_decks(folder, [name], 1)
+
+    def test_failing_deck_raises(self):
+        with self.assertRaises(chan.RunError):
+            self.run_case("chan_failing")
+
+    def test_passing_deck_runs(self):
+        self.assertIn("current", self.run_case("chan_passing")["chan_passing"])
 
 
 class Settle(unittest.TestCase):
@@ -81,19 +182,6 @@ class Settle(unittest.TestCase):
         self.assertAlmostEqual(state["gate"], 0.5997272)
         self.assertAlmostEqual(state["zero"], 0.6057141)
         self.assertAlmostEqual(state["span"], 3.809285e-4)
-
-    def test_parts_start_from_settled_state(self):
-        state = chan.settled_state("\n".join(self.LOG))
-        text = chan.deck(1, [2], "tt", "h", "n", "c", "s", state)
-        self.assertIn("v(xdut.xana.xreg.gate)=0.59973 v(xdut.xana.xreg.zero)=0.60571", text)
-        self.assertIn("v(vring)=0.77679", text)
-
-    def test_second_settle_starts_both_gate_nodes(self):
-        text = chan.settle_deck("tt", "h", "n", 700, 0.5997272)
-        self.assertIn(".ic v(xreg.gate)=0.59973 v(xreg.zero)=0.59973", text)
-        self.assertIn("tran 50p 700n", text)
-        self.assertIn("from=650n to=700n", text)
-        self.assertNotIn("xreg.zero)=", chan.settle_deck("tt", "h", "n", 250))
 
     def test_missing_figure_fails(self):
         with self.assertRaises(chanfit.FitError):

@@ -68,6 +68,15 @@ class PinDecode(unittest.TestCase):
         with self.assertRaises(chanfit.FitError):
             chanfit.conversions(figures, VDD)
 
+    def test_garbled_number_fails(self):
+        for value in ("0.7767x", "1.2e-0.3", "nan", "--1"):
+            with self.assertRaises(chanfit.FitError, msg=value):
+                chanfit.read_figures(f"c1_code0 = {value}\n")
+
+    def test_trailing_fields_read(self):
+        figures = chanfit.read_figures("settled_vring =  7.767938e-01 from=  2.0e-07 to=  3.0e-07\n")
+        self.assertAlmostEqual(figures["settled_vring"], 0.7767938)
+
     def test_no_conversion_fails(self):
         with self.assertRaises(chanfit.FitError):
             chanfit.conversions(chanfit.read_figures("nothing here\n"), VDD)

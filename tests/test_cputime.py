@@ -43,6 +43,24 @@ class Report(unittest.TestCase):
                 self.assertIn("800.0 s in 2 deck(s)", line)
                 self.assertIn("longest " + ("b" if second > first else "a") + " 700.0 s", line)
 
+    def test_summary_total_and_longest_either_order(self):
+        for first, second in ((120.0, 1500.0), (1500.0, 120.0)):
+            with tempfile.TemporaryDirectory() as folder:
+                write(folder, "slicetimer/spec/chan/tt/command.log",
+                      f"c1: Total analysis time (seconds) = {first}\n")
+                write(folder, "slicetimer/spec/wake/tt/command.log",
+                      f"wake: Total analysis time (seconds) = {second}\n")
+                line = cputime.summary([os.path.join(folder, "slicetimer")])
+                self.assertIn("27.0 min in 2 deck(s)", line)
+                longest = "wake/tt/wake" if second > first else "chan/tt/c1"
+                self.assertIn(f"longest slicetimer/{longest} 25.0 min", line)
+
+    def test_summary_without_decks_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "spec/loop/tt/run.log", "no time here\n")
+            with self.assertRaises(cputime.CpuTimeError):
+                cputime.summary([folder])
+
     def test_run_without_time_is_reported(self):
         with tempfile.TemporaryDirectory() as folder:
             write(folder, "spec/loop/tt/run.log", "no time here\n")

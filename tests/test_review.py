@@ -148,7 +148,7 @@ class Decks(unittest.TestCase):
 
     def channel(self):
         edges, hits, samples = review.timeline(review.R3_DECKS["r3_early"])
-        return chan.channel_deck("t", "tt", "h", "n", "c", "s", self.STATE, edges, hits, samples)
+        return review.channel_deck("t", "tt", "h", "n", "c", "s", self.STATE, edges, hits, samples)
 
     def test_extend_adds_saves_and_measures(self):
         text = review.extend_deck(self.channel(), ["xdut.xana.run"], ["meas tran x find v(vring) at=1n"])
