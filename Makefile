@@ -21,7 +21,7 @@ export PDK := ihp-sg13g2
 .PHONY: all netlists rtl sim corners mc wake check test-units test-logic test-schematics signoff \
         layout drc lvs pex cal datasheet env clean
 
-all: netlists rtl
+all: netlists rtl layout build/lvs/mgro_core.spice
 
 # ---------------------------------------------------------------------------
 # Environment
@@ -112,11 +112,37 @@ signoff:
 	@echo "== signoff/pending"; cat signoff/pending
 
 # ---------------------------------------------------------------------------
-# Not built yet
+# Layout of the MGRO core
 # ---------------------------------------------------------------------------
 
-layout drc lvs pex:
-	@echo "error: the MGRO core has no layout yet, so '$@' cannot run (see signoff/pending)" >&2; exit 1
+MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_TOML := signoff/mgro_core.toml
+
+layout: env build/layout/mgro_core.gds
+
+build/layout/mgro_core.gds: layout/mgro_core.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mgro_core.tcl > build/layout/mgro_core.log 2>&1 \
+	  || { tail -20 build/layout/mgro_core.log >&2; exit 1; }
+	@test -s $@ || { echo "error: magic wrote no $@ (see build/layout/mgro_core.log)" >&2; exit 1; }
+
+# the drawn wiring replaces the estimated wire capacitors, so LVS sees none
+build/lvs/mgro_core.spice: build/xschem/mgro_core.spice
+	@mkdir -p $(dir $@)
+	awk '!/^C(W[0-8]|EN|ENB|PARK|PARKB) /' $< > $@
+
+drc: layout
+	signoff run $(CORE_TOML) --only drc
+
+lvs: layout build/lvs/mgro_core.spice
+	signoff run $(CORE_TOML) --only lvs
+
+pex: layout build/lvs/mgro_core.spice
+	signoff run $(CORE_TOML) --only pex
+
+# ---------------------------------------------------------------------------
+# Not built yet
+# ---------------------------------------------------------------------------
 
 cal:
 	@echo "error: the calibration controller and the model are not built yet, so 'cal' cannot run (see signoff/pending)" >&2; exit 1
