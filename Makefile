@@ -19,7 +19,7 @@ GENERATORS := front_end regulator ring
 export PDK := ihp-sg13g2
 
 .PHONY: all netlists rtl sim corners mc wake check test-units test-logic test-schematics signoff \
-        layout drc lvs pex cal datasheet env clean
+        layout layout-picture drc lvs pex cal datasheet env clean
 
 all: netlists rtl layout build/lvs/mgro_core.spice
 
@@ -117,6 +117,7 @@ signoff:
 
 MAGICRC    = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_TOML := signoff/mgro_core.toml
+PYTHON_EXE ?= python3
 
 layout: env build/layout/mgro_core.gds
 
@@ -130,6 +131,10 @@ build/layout/mgro_core.gds: layout/mgro_core.tcl
 build/lvs/mgro_core.spice: build/xschem/mgro_core.spice
 	@mkdir -p $(dir $@)
 	awk '!/^C(W[0-8]|EN|ENB|PARK|PARKB) /' $< > $@
+
+# committed picture, remade by hand after a layout change
+layout-picture: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/mgro_core.gds doc/mgro_core_layout.png 1600
 
 drc: layout
 	signoff run $(CORE_TOML) --only drc
