@@ -80,9 +80,11 @@ set drive_gate     3.70
 set drive_p_bottom 4.25
 set drive_vdd_rail 6.85
 
-# node bus (metal5): n0 at bus_bottom, one track a micron, a vss shield
-# line beyond each end so that n0 and n8 see a neighbour like the rest
-set bus_bottom 9.60
+# node bus (metal5): n0 at bus_bottom, then one track every bus_pitch, with a
+# vss shield line beyond each end so that n0 and n8 see a neighbour like the
+# rest. A wider pitch saves more on the tracks than the longer stubs cost.
+set bus_pitch  1.50
+set bus_bottom [expr {8.60 + $bus_pitch}]
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -221,7 +223,7 @@ set column(C) [expr {$column(B) + [device_width 2] - 0.30}]
 set column(E) [expr {$column(C) + [device_width 2] - 0.30}]
 set column(D) [expr {$column(E) + [device_width 1] + $column_space}]
 set column(F) [expr {$column(D) + [device_width 2] + $column_space}]
-set out_x     [expr {($column(D) + $column(F) + [device_width 1]) / 2 - 0.05}]
+set out_x     [contact_x $column(D) 1]
 
 proc stage {} {
     global column size p_top p_bottom n_bottom n_top vss_rail track land out_x
@@ -287,13 +289,13 @@ proc stage {} {
         via 1 [contact_x $column($col) $j] $y_down {0.30 0.30} {0.30 0.30}
     }
 
-    # out strap (metal2) low in the P row, landing of the out stub
+    # out strap (metal2) low in the P row to the park pair and the tap
     set y_out [expr {$p_bottom + 0.15}]
     rect metal2 [expr {[contact_x $column(D) 1] - 0.15}] [expr {$y_out - 0.15}] \
         [expr {[contact_x $column(F) 1] + 0.15}] [expr {$y_out + 0.15}]
     via 1 [contact_x $column(D) 1] $y_out {0.30 0.30} {0.30 0.30}
     via 1 [contact_x $column(F) 1] $y_out {0.30 0.30} {0.30 0.30}
-    stack 2 4 $out_x $y_out
+    stack 1 4 $out_x $land
 
 }
 
@@ -358,7 +360,7 @@ proc tap {name shift} {
 # ---------------------------------------------------------------------------
 
 proc core {} {
-    global order column size out_x stage_pitch track land bus_bottom
+    global order column size out_x stage_pitch track land bus_bottom bus_pitch
     global p_top p_bottom n_bottom vss_rail
     global tap_gate tap_n_top tap_vss_rail load_gate load_p_top tap_vdd_rail
     global drive_vss_rail drive_n_top drive_gate drive_p_bottom drive_vdd_rail
@@ -368,8 +370,8 @@ proc core {} {
     set right [expr {([llength $order] - 1) * $stage_pitch + $column(F) + [device_width 1]}]
     set tap_x [expr {$column(D) + 0.64}]
     set load_x [expr {$tap_x + [device_width 1] + $::column_space}]
-    set stub_top [expr {$bus_bottom + 8.24}]
-    set bus_top [expr {$bus_bottom + 9.13}]
+    set stub_top [expr {$bus_bottom + 8 * $bus_pitch + 0.24}]
+    set bus_top [expr {$bus_bottom + 9 * $bus_pitch + 0.13}]
     set vss_x [expr {$right + 0.90}]
     set vdd_x [expr {$right + 1.70}]
 
@@ -401,13 +403,13 @@ proc core {} {
         rect metal2 [expr {$drop - 0.15}] $tap_gate [expr {$drop + 0.15}] [expr {$p_bottom + 0.30}]
 
         # stubs: out and the three inputs, every one up to the top of the bus
-        set stubs [list [expr {$x + $out_x}] $k [expr {$p_bottom + 0.15}]]
+        set stubs [list [expr {$x + $out_x}] $k]
         foreach col {A B C} back {1 3 5} {
-            lappend stubs [contact_x [expr {$x + $column($col)}] 1] [expr {($k - $back + 9) % 9}] $land
+            lappend stubs [contact_x [expr {$x + $column($col)}] 1] [expr {($k - $back + 9) % 9}]
         }
-        foreach {sx node y0} $stubs {
-            rect metal4 [expr {$sx - 0.15}] [expr {$y0 - 0.24}] [expr {$sx + 0.15}] $stub_top
-            via 4 $sx [expr {$bus_bottom + $node}] {0.30 0.48} {0.48 0.26}
+        foreach {sx node} $stubs {
+            rect metal4 [expr {$sx - 0.15}] [expr {$land - 0.24}] [expr {$sx + 0.15}] $stub_top
+            via 4 $sx [expr {$bus_bottom + $bus_pitch * $node}] {0.30 0.48} {0.48 0.26}
         }
     }
 
@@ -447,12 +449,12 @@ proc core {} {
     # node bus with shields
     set bus_left -0.50
     set bus_right [expr {$vdd_x + 0.30}]
-    foreach y [list [expr {$bus_bottom - 1}] [expr {$bus_bottom + 9}]] {
+    foreach y [list [expr {$bus_bottom - $bus_pitch}] [expr {$bus_bottom + 9 * $bus_pitch}]] {
         rect metal5 $bus_left [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
         via 4 $vss_x $y {0.30 0.48} {0.48 0.26}
     }
     for {set k 0} {$k < 9} {incr k} {
-        set y [expr {$bus_bottom + $k}]
+        set y [expr {$bus_bottom + $bus_pitch * $k}]
         rect metal5 $bus_left [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
         pin n$k metal5 [expr {$bus_right - 0.30}] [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
     }
