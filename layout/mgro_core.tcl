@@ -81,10 +81,11 @@ set drive_p_bottom 4.25
 set drive_vdd_rail 6.85
 
 # node bus (metal5): n0 at bus_bottom, then one track every bus_pitch, with a
-# vss shield line beyond each end so that n0 and n8 see a neighbour like the
-# rest. A wider pitch saves more on the tracks than the longer stubs cost.
-set bus_pitch  1.50
-set bus_bottom [expr {8.60 + $bus_pitch}]
+# vss shield line between every two tracks and beyond each end. Without the
+# shields n0 and n8 would lack the switching neighbour on one side that the
+# other nodes have, and their phases would differ.
+set bus_pitch  2.00
+set bus_bottom [expr {8.60 + $bus_pitch / 2}]
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -371,7 +372,7 @@ proc core {} {
     set tap_x [expr {$column(D) + 0.64}]
     set load_x [expr {$tap_x + [device_width 1] + $::column_space}]
     set stub_top [expr {$bus_bottom + 8 * $bus_pitch + 0.24}]
-    set bus_top [expr {$bus_bottom + 9 * $bus_pitch + 0.13}]
+    set bus_top [expr {$bus_bottom + 8.5 * $bus_pitch + 0.24}]
     set vss_x [expr {$right + 0.90}]
     set vdd_x [expr {$right + 1.70}]
 
@@ -449,8 +450,9 @@ proc core {} {
     # node bus with shields
     set bus_left -0.50
     set bus_right [expr {$vdd_x + 0.30}]
-    foreach y [list [expr {$bus_bottom - $bus_pitch}] [expr {$bus_bottom + 9 * $bus_pitch}]] {
-        rect metal5 $bus_left [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
+    for {set i 0} {$i <= 9} {incr i} {
+        set y [expr {$bus_bottom + ($i - 0.5) * $bus_pitch}]
+        rect metal5 $bus_left [expr {$y - 0.10}] $bus_right [expr {$y + 0.10}]
         via 4 $vss_x $y {0.30 0.48} {0.48 0.26}
     }
     for {set k 0} {$k < 9} {incr k} {
