@@ -132,6 +132,9 @@ proc polycontact {x y} {
     rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
 }
 
+proc length {name}  { return [lindex $::size($name) 1] }
+proc fingers {name} { return [lindex $::size($name) 2] }
+
 # x of contact column j and of gate slot j of a device starting at x0
 proc contact_x {x0 j} { return [expr {$x0 + 0.15 + $::pitch * $j}] }
 proc gate_x {x0 j}    { return [expr {$x0 + 0.47 + $::pitch * $j}] }
@@ -219,11 +222,11 @@ proc pin {name layer x1 y1 x2 y2} {
 # tracks; the core takes them to the track that each stage parity needs.
 
 set column(A) 0.0
-set column(B) [expr {$column(A) + [device_width 2] - 0.30}]
-set column(C) [expr {$column(B) + [device_width 2] - 0.30}]
-set column(E) [expr {$column(C) + [device_width 2] - 0.30}]
-set column(D) [expr {$column(E) + [device_width 1] + $column_space}]
-set column(F) [expr {$column(D) + [device_width 2] + $column_space}]
+set column(B) [expr {$column(A) + [device_width [fingers MPI1]] - 0.30}]
+set column(C) [expr {$column(B) + [device_width [fingers MPI3]] - 0.30}]
+set column(E) [expr {$column(C) + [device_width [fingers MPI5]] - 0.30}]
+set column(D) [expr {$column(E) + [device_width [fingers MPRST]] + $column_space}]
+set column(F) [expr {$column(D) + [device_width [fingers MPE]] + $column_space}]
 set out_x     [contact_x $column(D) 1]
 
 proc stage {} {
@@ -236,8 +239,8 @@ proc stage {} {
         set x0 $column($col)
         mos $p $x0 $p_top top
         mos $n $x0 $n_bottom bottom
-        gatebar $x0 2 [lindex $size($p) 1] $p_top $land 1
-        gatebar $x0 2 [lindex $size($n) 1] $n_bottom $land 1
+        gatebar $x0 [fingers $p] [length $p] $p_top $land 1
+        gatebar $x0 [fingers $n] [length $n] $n_bottom $land 1
         stack 1 4 [contact_x $x0 1] $land
         foreach j {0 2} {
             strap $x0 $j $p_top 0.0
@@ -249,8 +252,8 @@ proc stage {} {
     set x0 $column(E)
     mos MPRST $x0 $p_top top
     mos MNRST $x0 $n_bottom bottom
-    gatebar $x0 1 0.13 $p_top $track(parkb) 1
-    gatebar $x0 1 0.13 $n_bottom $track(park) 1
+    gatebar $x0 1 [length MPRST] $p_top $track(parkb) 1
+    gatebar $x0 1 [length MNRST] $n_bottom $track(park) 1
     trackvia [contact_x $x0 1] $track(parkb)
     trackvia [contact_x $x0 1] $track(park)
     strap $x0 0 $p_top 0.0
@@ -260,8 +263,8 @@ proc stage {} {
     set x0 $column(D)
     mos MPE $x0 $p_top top
     mos MNE $x0 $n_bottom bottom
-    gatebar $x0 2 0.13 $p_top $track(enb)
-    gatebar $x0 2 0.13 $n_bottom $track(en)
+    gatebar $x0 [fingers MPE] [length MPE] $p_top $track(enb)
+    gatebar $x0 [fingers MNE] [length MNE] $n_bottom $track(en)
     trackvia [contact_x $x0 0] $track(enb)
     trackvia [contact_x $x0 0] $track(en)
     strap $x0 1 $p_bottom [expr {$n_bottom + 0.70}] 0.15
@@ -270,8 +273,8 @@ proc stage {} {
     set x0 $column(F)
     mos MPPARK $x0 $p_top top
     mos MNPARK $x0 $n_bottom bottom
-    gatebar $x0 1 0.13 $p_top $track(parkb)
-    gatebar $x0 1 0.13 $n_bottom $track(park)
+    gatebar $x0 1 [length MPPARK] $p_top $track(parkb)
+    gatebar $x0 1 [length MNPARK] $n_bottom $track(park)
     via 1 [contact_x $x0 0] $track(parkb)
     via 1 [contact_x $x0 0] $track(park)
     strap $x0 0 $p_top 0.0
@@ -313,14 +316,15 @@ proc tap {name shift} {
     load $name
     box values 0 0 0 0
     set x0 0.0
-    set xs [expr {$x0 + [device_width 1] + $::column_space}]
+    set xs [expr {$x0 + [device_width [fingers MPT]] + $::column_space}]
 
     # ring-level inverter
     mos MPT $x0 $tap_p_top top
     mos MNT $x0 $tap_n_top top
-    rect poly [expr {[gate_x $x0 0] - 0.065}] [expr {$tap_n_top - 0.1}] [expr {[gate_x $x0 0] + 0.065}] \
-        [expr {$tap_p_top - 0.45}]
-    gatebar $x0 1 0.13 $tap_n_top $tap_gate
+    set half [expr {[length MPT] / 2}]
+    rect poly [expr {[gate_x $x0 0] - $half}] [expr {$tap_n_top - 0.1}] [expr {[gate_x $x0 0] + $half}] \
+        [expr {$tap_p_top - [lindex $size(MPT) 0]}]
+    gatebar $x0 1 [length MNT] $tap_n_top $tap_gate
     via 1 [contact_x $x0 0] $tap_gate {0.30 0.36}
     strap $x0 0 $tap_p_top 0.0
     strap $x0 0 [expr {$tap_n_top - 0.45}] $tap_vss_rail
@@ -329,8 +333,8 @@ proc tap {name shift} {
     # load pair on tap_mid
     mos MNS $xs $tap_n_top top
     mos MPS $xs $load_p_top top
-    gatebar $xs 1 0.13 $tap_n_top $tap_gate
-    gatebar $xs 1 0.13 [expr {$load_p_top}] $load_gate
+    gatebar $xs 1 [length MNS] $tap_n_top $tap_gate
+    gatebar $xs 1 [length MPS] $load_p_top $load_gate
     rect metal1 [expr {[contact_x $x0 1] - 0.15}] [expr {$tap_gate - 0.15}] \
         [expr {[contact_x $xs 0]}] [expr {$tap_gate + 0.15}]
     set riser [contact_x $x0 1]
@@ -368,9 +372,8 @@ proc core {} {
     load mgro_core
     box values 0 0 0 0
 
-    set right [expr {([llength $order] - 1) * $stage_pitch + $column(F) + [device_width 1]}]
+    set right [expr {([llength $order] - 1) * $stage_pitch + $column(F) + [device_width [fingers MPPARK]]}]
     set tap_x [expr {$column(D) + 0.64}]
-    set load_x [expr {$tap_x + [device_width 1] + $::column_space}]
     set stub_top [expr {$bus_bottom + 8 * $bus_pitch + 0.24}]
     set bus_top [expr {$bus_bottom + 8.5 * $bus_pitch + 0.24}]
     set vss_x [expr {$right + 0.90}]
@@ -409,7 +412,7 @@ proc core {} {
             lappend stubs [contact_x [expr {$x + $column($col)}] 1] [expr {($k - $back + 9) % 9}]
         }
         foreach {sx node} $stubs {
-            rect metal4 [expr {$sx - 0.15}] [expr {$land - 0.24}] [expr {$sx + 0.15}] $stub_top
+            rect metal4 [expr {$sx - 0.10}] [expr {$land - 0.24}] [expr {$sx + 0.10}] $stub_top
             via 4 $sx [expr {$bus_bottom + $bus_pitch * $node}] {0.30 0.48} {0.48 0.26}
         }
     }
@@ -457,8 +460,8 @@ proc core {} {
     }
     for {set k 0} {$k < 9} {incr k} {
         set y [expr {$bus_bottom + $bus_pitch * $k}]
-        rect metal5 $bus_left [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
-        pin n$k metal5 [expr {$bus_right - 0.30}] [expr {$y - 0.13}] $bus_right [expr {$y + 0.13}]
+        rect metal5 $bus_left [expr {$y - 0.10}] $bus_right [expr {$y + 0.10}]
+        pin n$k metal5 [expr {$bus_right - 0.30}] [expr {$y - 0.10}] $bus_right [expr {$y + 0.10}]
     }
 
     drivers $right
@@ -511,8 +514,8 @@ proc drivers {right} {
         set place($name) $x
         set pbox [mos $p $x $drive_p_bottom bottom]
         set nbox [mos $n $x $drive_n_top top]
-        gatebar $x $nf [lindex $size($p) 1] $drive_p_bottom $drive_gate
-        gatebar $x $nf [lindex $size($n) 1] $drive_n_top $drive_gate
+        gatebar $x $nf [length $p] $drive_p_bottom $drive_gate
+        gatebar $x $nf [length $n] $drive_n_top $drive_gate
 
         # sources to the rails, drains through the gap
         for {set j 0} {$j <= $nf} {incr j 2} {
@@ -559,7 +562,7 @@ proc drivers {right} {
 
     # tap_limit and tap_side to the level shift under stage 0
     set tap_x [expr {$::column(D) + 0.64}]
-    set load_x [expr {$tap_x + [device_width 1] + $::column_space}]
+    set load_x [expr {$tap_x + [device_width [fingers MPT]] + $::column_space}]
     set limit_drain [contact_x $place(limit) 1]
     set limit_y 4.90
     set limit_x -1.90
