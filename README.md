@@ -9,10 +9,10 @@ in an always-on register through power-down. The macro has a power-down pin and 
 wake-up.
 
 The whole channel exists at transistor level (schematic, with estimated wire loads) and converts
-at all three corners with the readout logic in co-simulation. The calibration controller, the
-model, the layout of the ring core and the datasheet are not built yet; until the controller
-exists, each bench sets the ring-supply code of its corner (41 at tt, 59 at slow_cold, 13 at
-fast_hot). Everything not met or not built is listed in signoff/pending.
+at all three corners with the readout logic in co-simulation. The ring core is drawn and passes
+DRC and LVS, but the channel benches still simulate its schematic. The calibration controller,
+the model and the datasheet are not built yet; until the controller exists, each bench sets the
+ring-supply code of its corner (41 at tt, 59 at slow_cold, 13 at fast_hot). Everything not met or not built is listed in signoff/pending.
 
 ## 1 Block diagram
 
@@ -65,7 +65,14 @@ On a machine with the tools of section 4, the channel is simulated at the typica
 
 which builds the netlists and the readout, runs the whole channel at transistor level and prints
 the code of each conversion (CORNER=slow_cold or CORNER=fast_hot selects another corner). The
-tests pass with
+drawn ring core is built and checked by
+
+    make layout
+    make drc lvs pex
+
+which write build/layout/mgro_core.gds and run `signoff run signoff/mgro_core.toml` on its DRC,
+LVS and extraction (section 7 of the architecture document). `make layout-picture` redraws
+doc/mgro_core_layout.png. The tests pass with
 
     .ci/run
 
@@ -82,6 +89,9 @@ The project needs the following tools on the machine.
 | signoff          | the project's sign-off; only SIGNOFF PASS, its last line, is signed off |
 | ngspice 45       | every bench, with d_cosim for the readout                        |
 | xschem           | netlists of the leaf cells                                       |
+| Magic            | layout of the ring core and its extraction                       |
+| KLayout          | DRC with the kit's deck, picture of the layout                   |
+| netgen           | LVS                                                              |
 | Icarus Verilog   | the readout in d_cosim and the logic testbenches                 |
 | Python 3         | measurement scripts and schematic generators                     |
 | IHP SG13G2 PDK   | under PDK_ROOT (ihp-sg13g2)                                      |

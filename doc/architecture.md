@@ -235,3 +235,49 @@ the phases of a 20 ns interval.
 The calibration code at each corner comes from a command bench that simulates the blocks at that
 corner and runs the controller around the model. Until the model exists, the code at each corner
 is set in the bench.
+
+## 7 Layout
+
+The MGRO core is drawn by a Magic Tcl script (layout/mgro_core.tcl), which `make layout` runs in
+batch to write build/layout/mgro_core.gds. Device sizes sit in one table at the top of the script
+and follow the mgro_stage and mgro_core schematics. The main and dummy rings are two instances of
+this one cell.
+
+The nine stages stand in one row in the order 0 5 1 6 2 7 3 8 4, so stage k is placed at 2k mod 9
+and every node finds its three loads at the same places counted round the ring. Each stage has its
+node tap directly below it, and the enable, park and tap drivers sit at the left end. The nodes run
+on nine metal5 tracks above the row, each over the full length of the row and with a vss shield
+line on both sides. Four metal4 stubs join a node to its track (the driving stage and the three
+loads), and every stub spans the full height of the bus. Every node therefore carries the same
+wire, and the only coupling between nodes is that of neighbouring stubs, which repeats with the
+ring. The ports n0 to n8 are at the right end of the tracks, where the latches attach at the level
+above. The control nets run on metal3 tracks in the gap between the P and N rows of every stage.
+
+LVS compares the layout with the schematic netlist from which `make` strips the estimated wire
+capacitors (CW0 to CW8, CEN, CENB, CPARK, CPARKB) into build/lvs/mgro_core.spice, because the
+drawn wiring replaces them. The schematic keeps them for the channel benches. The sign-off of the
+core (signoff/mgro_core.toml, capacitance only) gives the figures below.
+
+| Figure                                    | Value                             |
+|-------------------------------------------|-----------------------------------|
+| DRC, kit KLayout deck                     | no violation                      |
+| LVS, Magic and netgen                     | 166 devices and 17 ports match    |
+| Area                                      | 3279 um2                          |
+| Wiring, whole cell                        | 366.8 fF                          |
+| Wiring of each node n0 to n8              | 26.77 fF to 26.95 fF              |
+| Wiring of en_ring, enb_ring               | 33.7 fF, 36.1 fF                  |
+| Wiring of park_ring, parkb_ring           | 45.0 fF, 42.6 fF                  |
+
+The drawn wiring is nine times the 3 fF per node that the schematic estimates, and it slows the
+ring. The free-running ring bench (benches/ring_period.sp) was run by hand on the schematic and
+on the extracted core, with the results below. The phase is the period over 18.
+
+| Corner    | vring  | Phase, schematic | Phase, extracted | Phase spread, schematic | Phase spread, extracted |
+|-----------|--------|------------------|------------------|-------------------------|-------------------------|
+| tt        | 0.84 V | 41.3 ps          | 62.9 ps          | 5.5 ps                  | 12.7 ps                 |
+| slow_cold | 0.95 V | 42.7 ps          | 66.6 ps          | 20.3 ps                 | 33.4 ps                 |
+
+At slow_cold the extracted core stays above 50 ps at the highest ring supply that the regulator
+gives at 1.08 V, so the lsb row cannot pass there on the extracted core. The stages must be sized
+against the extracted load, or the row made shorter, before the core replaces the schematic in
+the channel benches.
