@@ -53,12 +53,12 @@ set pitch        0.64
 set column_space 0.30
 set stage_pitch  8.20
 
-# stage rows (y), the vring rail at 0
-set p_bottom  0.60
+# stage rows (y), the vring rail at 0; the rows fit MPE and MNE
 set p_top     2.95
+set p_bottom  [expr {$p_top - [lindex $size(MPE) 0] / [lindex $size(MPE) 2]}]
 set n_bottom  6.85
-set n_top     7.55
-set vss_rail  8.15
+set n_top     [expr {$n_bottom + [lindex $size(MNE) 0] / [lindex $size(MNE) 2]}]
+set vss_rail  [expr {$n_top + 0.60}]
 
 # control tracks in the stage gap (metal3) and the input landing
 array set track {vdd 3.30 parkb 3.80 enb 4.30 en 5.50 park 6.00 vss 6.50}
@@ -134,15 +134,16 @@ proc polycontact {x y} {
 
 proc length {name}  { return [lindex $::size($name) 1] }
 proc fingers {name} { return [lindex $::size($name) 2] }
+proc finger {name}  { return [expr {[lindex $::size($name) 0] / [fingers $name]}] }
 
 # x of contact column j and of gate slot j of a device starting at x0
 proc contact_x {x0 j} { return [expr {$x0 + 0.15 + $::pitch * $j}] }
 proc gate_x {x0 j}    { return [expr {$x0 + 0.47 + $::pitch * $j}] }
 proc device_width {nf} { return [expr {0.30 + $::pitch * $nf}] }
 
-# MOS device with vertical gates. The edge `align` (top or bottom) lies at y;
-# narrow devices get dog-bone contacts that grow away from that edge. Metal1
-# covers every contact and runs from `reach` on the far side when given.
+# MOS device with vertical gates, its edge `align` (top or bottom) at y.
+# Fingers under 0.30 um get dog-bone contacts that grow away from that edge.
+# Returns the diffusion box and the span of the contact rows.
 proc mos {name x0 y align} {
     lassign $::size($name) w l nf
     set finger [expr {$w / $nf}]
@@ -216,10 +217,10 @@ proc pin {name layer x1 y1 x2 y2} {
 # ---------------------------------------------------------------------------
 # mgro_stage
 # ---------------------------------------------------------------------------
-# Columns from the left: three input pairs, the reset pair, the enable pair
-# and the park pair. The input and reset pairs share their source columns.
-# The enable pair sits next to the park pair so that out stays short. Both gates of F end on metal2 pads at the park and parkb
-# tracks; the core takes them to the track that each stage parity needs.
+# Columns from the left: the input pairs (A, B, C), the reset pair (E), the
+# enable pair (D) and the park pair (F). A, B, C and E share their source
+# columns. Both gates of F end on metal2 pads at the park and parkb tracks,
+# and the core takes each to the track that the stage parity needs.
 
 set column(A) 0.0
 set column(B) [expr {$column(A) + [device_width [fingers MPI1]] - 0.30}]
@@ -267,7 +268,7 @@ proc stage {} {
     gatebar $x0 [fingers MNE] [length MNE] $n_bottom $track(en)
     trackvia [contact_x $x0 0] $track(enb)
     trackvia [contact_x $x0 0] $track(en)
-    strap $x0 1 $p_bottom [expr {$n_bottom + 0.70}] 0.15
+    strap $x0 1 $p_bottom $n_top 0.15
 
     # park pair, out on the right column
     set x0 $column(F)
@@ -279,7 +280,7 @@ proc stage {} {
     via 1 [contact_x $x0 0] $track(park)
     strap $x0 0 $p_top 0.0
     strap $x0 0 $n_bottom $vss_rail
-    strap $x0 1 $p_bottom [expr {$n_bottom + 0.30}] 0.15
+    strap $x0 1 $p_bottom [expr {$n_bottom + max(0.30, [finger MNPARK])}] 0.15
 
     # pull_up and pull_down straps (metal2) over the drains
     set y_up [expr {$p_top - 0.15}]
@@ -300,7 +301,6 @@ proc stage {} {
     via 1 [contact_x $column(D) 1] $y_out {0.30 0.30} {0.30 0.30}
     via 1 [contact_x $column(F) 1] $y_out {0.30 0.30} {0.30 0.30}
     stack 1 4 $out_x $land
-
 }
 
 # ---------------------------------------------------------------------------
@@ -323,11 +323,11 @@ proc tap {name shift} {
     mos MNT $x0 $tap_n_top top
     set half [expr {[length MPT] / 2}]
     rect poly [expr {[gate_x $x0 0] - $half}] [expr {$tap_n_top - 0.1}] [expr {[gate_x $x0 0] + $half}] \
-        [expr {$tap_p_top - [lindex $size(MPT) 0]}]
+        [expr {$tap_p_top - [finger MPT]}]
     gatebar $x0 1 [length MNT] $tap_n_top $tap_gate
     via 1 [contact_x $x0 0] $tap_gate {0.30 0.36}
     strap $x0 0 $tap_p_top 0.0
-    strap $x0 0 [expr {$tap_n_top - 0.45}] $tap_vss_rail
+    strap $x0 0 [expr {$tap_n_top - [finger MNT]}] $tap_vss_rail
     strap $x0 1 [expr {$tap_p_top - 0.40}] [expr {$tap_n_top - 0.05}] 0.15
 
     # load pair on tap_mid
