@@ -269,8 +269,8 @@ core (signoff/mgro_core.toml, capacitance only) gives the figures below.
 | Wiring of park_ring, parkb_ring           | 45.0 fF, 42.6 fF                  |
 
 The drawn wiring is nine times the 3 fF per node that the schematic estimates, and it slows the
-ring. The free-running ring bench (benches/ring_period.sp) was run by hand on the schematic and
-on the extracted core, with the results below. The phase is the period over 18.
+ring. The free-running ring bench (benches/ring_period.sp, outside CI) gave the results below on
+the schematic and on the extracted core. The phase is the period over 18.
 
 | Corner    | vring  | Phase, schematic | Phase, extracted | Phase spread, schematic | Phase spread, extracted |
 |-----------|--------|------------------|------------------|-------------------------|-------------------------|
