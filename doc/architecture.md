@@ -277,7 +277,10 @@ the schematic and on the extracted core. The phase is the period over 18.
 | tt        | 0.84 V | 41.3 ps          | 62.9 ps          | 5.5 ps                  | 12.7 ps                 |
 | slow_cold | 0.95 V | 42.7 ps          | 66.6 ps          | 20.3 ps                 | 33.4 ps                 |
 
-At slow_cold the extracted core stays above 50 ps at the highest ring supply that the regulator
-gives at 1.08 V, so the lsb row cannot pass there on the extracted core. The stages must be sized
-against the extracted load, or the row made shorter, before the core replaces the schematic in
-the channel benches.
+With 27 fF to ground on every node and the control nets at their extracted values, the schematic
+runs at 72.4 ps at tt, slower than the extracted core, because part of the drawn wiring couples to
+other nodes and to vring. Interpolating between the two schematic runs, about 20 fF to ground on
+every node would give the extracted period at tt. At slow_cold the extracted core stays above
+50 ps at the highest ring supply that the regulator gives at 1.08 V, so the lsb row cannot pass
+there on the extracted core. The stages must be sized against the extracted load, or the row made
+shorter, before the core replaces the schematic in the channel benches.
