@@ -482,6 +482,7 @@ proc core {} {
 # Inverter columns on vdd, left of the ring. Each column has the P device above
 # the gap and the N device below it, on one gate line.
 
+# column, P device, N device, gate net
 set drive_columns {
     park1  MPPARK1  MNPARK1  park
     park2  MPPARK2  MNPARK2  park_ring
@@ -498,19 +499,19 @@ set drive_columns {
 
 proc drivers {right} {
     global size track drive_columns drive_vss_rail drive_n_top drive_gate drive_p_bottom drive_vdd_rail
-    global tap_gate tap_n_top load_p_top
+    global tap_n_top load_p_top
 
-    # column places, right to left, ending 2.5 um left of the ring
+    # columns from left to right, the last one 2.5 um left of the ring
     set widths 0
     foreach {name p n gate} $drive_columns {
-        set widths [expr {$widths + [device_width [lindex $size($p) 2]] + $::column_space}]
+        set widths [expr {$widths + [device_width [fingers $p]] + $::column_space}]
     }
     set x [expr {-2.5 - $widths + $::column_space}]
     set left [expr {$x - 1.5}]
     set ::drive_left $left
 
     foreach {name p n gate} $drive_columns {
-        set nf [lindex $size($p) 2]
+        set nf [fingers $p]
         set place($name) $x
         set pbox [mos $p $x $drive_p_bottom bottom]
         set nbox [mos $n $x $drive_n_top top]
@@ -547,7 +548,7 @@ proc drivers {right} {
 
     # enb2 drains in parallel
     set y_join 5.00
-    set nf [lindex $size(MPENB2) 2]
+    set nf [fingers MPENB2]
     rect metal2 [expr {[contact_x $place(enb2) 1] - 0.15}] [expr {$y_join - 0.15}] \
         [expr {[contact_x $place(enb2) [expr {$nf - 1}]] + 0.15}] [expr {$y_join + 0.15}]
     for {set j 1} {$j < $nf} {incr j 2} {
