@@ -85,7 +85,7 @@ def false_starts(starts, hits):
     return sum(1 for start in starts if not any(0 <= start - hit <= START_WINDOW_NS for hit in hits))
 
 
-def judge(waves, reference, release_ns, period_ns, vdd):
+def judge(waves, reference, release_ns, first_ns, period_ns, vdd):
     """The wake figures, as printed lines, and the reason that the row cannot be judged (or None)."""
     times = [t * 1e9 for t in waves["time"]]
     level = vdd / 2
@@ -93,9 +93,8 @@ def judge(waves, reference, release_ns, period_ns, vdd):
     ready = rises(times, waves["v(ready)"], level, release_ns)
     valid = rises(times, waves["v(valid)"], level, release_ns)
     starts = rises(times, waves["v(xdut.xana.run)"], level, release_ns)
-    first_edge = release_ns - 0.1
-    hits = [first_edge + k * period_ns - HIT_BEFORE_EDGE_NS for k in range(1, 64)
-            if first_edge + k * period_ns - HIT_BEFORE_EDGE_NS < times[-1]]
+    hits = [first_ns + k * period_ns - HIT_BEFORE_EDGE_NS for k in range(1, 64)
+            if first_ns + k * period_ns - HIT_BEFORE_EDGE_NS < times[-1]]
 
     lines = [f"vring_reference = {reference:.5f}", f"settled_ns = {settled - release_ns:.2f}",
              f"false_starts = {false_starts(starts, hits)}"]
@@ -142,20 +141,23 @@ def main(argv=None):
         texts = chan.run_decks(folder, ["reference", "wake"], 2)
         reference = chan.settled_state(texts["reference"])["vring"]
         printed = chanfit.read_figures(texts["wake"])
-        if "release_ns" not in printed or "period_ns" not in printed:
-            raise WakeError("the wake deck did not print its release time and stop period")
+        for name in ("release_ns", "first_ns", "period_ns"):
+            if name not in printed:
+                raise WakeError(f"the wake deck did not print {name}")
         waves = read_waves(os.path.join(folder, "wake.txt"))
         for name in WAVES:
             if name not in waves:
                 raise WakeError(f"the wake deck did not write {name}")
-        lines, missing = judge(waves, reference, printed["release_ns"], printed["period_ns"], vdd)
+        lines, missing = judge(waves, reference, printed["release_ns"], printed["first_ns"],
+                               printed["period_ns"], vdd)
     except (OSError, chan.RunError, chanfit.FitError, WakeError) as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
+    # The figures that were measured are printed even so; the rows whose figure is
+    # missing then fail as not measured.
     print("\n".join(lines))
     if missing:
-        print(f"wake: {missing}", file=sys.stderr)
-        return 1
+        print(f"wake: {missing}, so wake_ns is not printed", file=sys.stderr)
     return 0
 
 

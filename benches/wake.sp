@@ -3,20 +3,24 @@ wake bench
 * wake.sp    power-down release to a settled ring supply and a valid code
 * ---------------------------------------------------------------------------
 * The macro sits in power-down with its corner's code held and is released
-* 0.1 ns after a stop edge, the late case for the first valid code, with the
-* stop clock at its slowest (15.09 MHz) by default. A hit comes 30 ns before
-* every stop edge from the first one after release. The run ends just after
-* the stop edge that gives the first valid code in the plan, and vring, ready,
-* valid and run are written out for benches/wake.py.
+* just after a falling stop edge has ended, with the stop clock at its slowest
+* (15.09 MHz) by default. That is the late case for the first valid code: the
+* release makes no early gated edge, and the first gated edge comes half a
+* period later. The switched logic leaves reset on the second gated edge, the
+* readout is ready on its fifth capture (the seventh gated edge), and the
+* first valid code comes on the eighth. A hit comes 30 ns before every stop
+* edge after release. vring, ready, valid and run are written out for
+* benches/wake.py.
 
 .param period  = 66.26n
-.param release = 10.1n
-.param edges   = 7
+.param first   = 10n
+.param release = {first + period/2 + 0.35n}
+.param edges   = 8
 
-.param first = {release - 0.1n}
 .param stop_time = {first + edges*period + 10n}
 .csparam t_stop = {stop_time}
 .csparam release_ns = {release*1e9}
+.csparam first_ns = {first*1e9}
 .csparam period_ns = {period*1e9}
 
 .include $ROOT/spice/reg.spice
@@ -104,6 +108,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vring) v(ready) v(valid) v(xdut.xana.run)
 echo release_ns = $&release_ns
+echo first_ns = $&first_ns
 echo period_ns = $&period_ns
 rusage time
 .endc

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module readout #(
-    parameter int READY_CAPTURES = 11
+    parameter int READY_CAPTURES = 5
 ) (
     input  logic        capture,
     input  logic        rst_n,

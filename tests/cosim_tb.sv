@@ -10,7 +10,9 @@ module cosim_tb;
     logic [13:0] out_bits;
     int failures = 0;
 
-    readout_cosim dut (.in_bits(in_bits), .out_bits(out_bits));
+    localparam int READY = 5;
+
+    readout_cosim #(.READY_CAPTURES(READY)) dut (.in_bits(in_bits), .out_bits(out_bits));
 
     // bit positions of the input vector
     localparam int SUPPLY = 21, CAPTURE = 20, RESET_N = 19, STARTED = 0;
@@ -30,9 +32,9 @@ module cosim_tb;
         end
         #10 in_bits[RESET_N] = 1'b1;
         in_bits[STARTED] = 1'b1;
-        for (int k = 1; k <= 11; k++) begin
+        for (int k = 1; k <= READY; k++) begin
             capture_once();
-            if (out_bits[0] !== (k == 11)) begin
+            if (out_bits[0] !== (k == READY)) begin
                 failures++;
                 $display("FAIL held reset: ready %b at capture %0d", out_bits[0], k);
             end

@@ -21,7 +21,10 @@ module readout_tb;
 
     int failures = 0;
 
-    readout dut (.*);
+    // ready on the fifth capture, as the readout is built
+    localparam int READY = 5;
+
+    readout #(.READY_CAPTURES(READY)) dut (.*);
 
     // ring state after a given number of LSB
     function automatic logic [8:0] word_at(int lsb);
@@ -67,14 +70,14 @@ module readout_tb;
         end
         #10 rst_n = 1'b1;
 
-        // ready on the eleventh capture, never valid before
-        for (int k = 1; k <= 11; k++) begin
+        // ready on the last of READY captures, never valid before
+        for (int k = 1; k <= READY; k++) begin
             convert(word_at(100), rises_at(100), 1'(falls_at(100)), 1'b1, 1'b0);
             if (valid !== 1'b0) begin
                 failures++;
                 $display("FAIL ready: valid before ready at capture %0d", k);
             end
-            if (ready !== (k == 11)) begin
+            if (ready !== (k == READY)) begin
                 failures++;
                 $display("FAIL ready: ready %b at capture %0d", ready, k);
             end

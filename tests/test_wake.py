@@ -65,7 +65,7 @@ class Edges(unittest.TestCase):
 class Judge(unittest.TestCase):
 
     def test_known_answer(self):
-        lines, missing = wake.judge(waves(), 0.80, 10.1, 66.26, VDD)
+        lines, missing = wake.judge(waves(), 0.80, 10.1, 10.0, 66.26, VDD)
         result = figures(lines)
         settled = 50.0 * math.log(0.05 / 0.008)
         self.assertIsNone(missing)
@@ -76,12 +76,12 @@ class Judge(unittest.TestCase):
         self.assertEqual(result["false_starts"], "0")
 
     def test_wake_is_the_later_time(self):
-        lines, _ = wake.judge(waves(settle_tau_ns=60.0, valid_at=60.0), 0.80, 10.1, 66.26, VDD)
+        lines, _ = wake.judge(waves(settle_tau_ns=60.0, valid_at=60.0), 0.80, 10.1, 10.0, 66.26, VDD)
         result = figures(lines)
         self.assertEqual(result["wake_ns"], result["settled_ns"])
 
     def test_no_valid_code_keeps_margin(self):
-        lines, missing = wake.judge(waves(valid_at=None), 0.80, 10.1, 66.26, VDD)
+        lines, missing = wake.judge(waves(valid_at=None), 0.80, 10.1, 10.0, 66.26, VDD)
         result = figures(lines)
         self.assertIn("ready_margin_ns", result)
         self.assertNotIn("wake_ns", result)
@@ -89,7 +89,7 @@ class Judge(unittest.TestCase):
 
     def test_start_without_hit_counted(self):
         # hits lie 30 ns before each edge at 10 + k 66.26 ns
-        lines, _ = wake.judge(waves(starts=(47.0, 120.0)), 0.80, 10.1, 66.26, VDD)
+        lines, _ = wake.judge(waves(starts=(47.0, 120.0)), 0.80, 10.1, 10.0, 66.26, VDD)
         self.assertEqual(figures(lines)["false_starts"], "1")
 
 

@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module readout_cosim #(
-    parameter int READY_CAPTURES = 11
+    parameter int READY_CAPTURES = 5
 ) (
     input  logic [21:0] in_bits,
     output logic [13:0] out_bits

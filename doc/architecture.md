@@ -50,7 +50,7 @@ The macro has the ports below. Digital ports are vdd-level CMOS.
 | cal_start   | in        | reference start pulse, 40 ns before a stop edge                        |
 | code[11:0]  | out       | conversion result, presented within 10 ns of the stop edge             |
 | valid       | out       | ready, a hit started this conversion, and no overflow                  |
-| ready       | out       | wake-up done, on the 13th gated stop edge after pd falls               |
+| ready       | out       | wake-up done, on the 7th gated stop edge after pd falls                |
 | cal_done    | out       | calibration finished and the code committed                            |
 
 Every output is held low while the switched logic is held in reset.
@@ -193,13 +193,14 @@ logic's flow places fill cells only, never decap cells. In pd the ibias input is
 fe, disc and its string, the OTA and the switched supply are off, the pass gate is pulled to vdd
 and vring is discharged.
 
-Wake-up must end within 1 us. Bias start takes 100 ns, vring ramp 300 ns and settling to 1 %
-another 300 ns. The switched logic leaves reset on the second gated stop edge, and the gate
-ignores that edge, so the readout counts captures from the third. It raises ready on its 11th
-capture, the 13th gated edge. With the possible early edge at pd release, the 13th gated edge
-falls between 11.5 T_min = 732 ns and 13 T_max = 861 ns after pd falls, so vring has 732 ns to
-settle. The first valid code is that of the conversion ending on the 14th edge, presented by
-14 T_max + 10 ns = 938 ns.
+Wake-up must end within 1 us. The switched logic leaves reset on the second gated stop edge, and
+the gate ignores that edge, so the readout counts captures from the third. It raises ready on its
+5th capture, the 7th gated edge. A pd released while stop is high makes an early gated edge at the
+release, so the 7th gated edge falls between 5.5 T_min = 350 ns and 6.5 T_max = 431 ns after pd
+falls. vring and the front end's bias must therefore settle within 350 ns at every corner, and the
+regulator is sized to settle within 1 % in 300 ns. The first valid code is that of the conversion
+ending on the 8th gated edge, presented by 7.5 T_max + 10 ns = 507 ns in the late case, a release
+just after a falling stop edge.
 
 Each CI run of a deck must finish within 15 minutes on one thread, and the whole CI within
 30 minutes on 8 cores. The readout stays in d_cosim, the decoders are switch trees, and only
