@@ -19,7 +19,7 @@ chan bench
 .param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30
 .param vring_offset = 0
 
-.param hit = 9.16n
+.param hit = 9.86n
 .param edge = {hit + interval}
 .param sample = {edge + 8n}
 .csparam t_hit = {hit}
@@ -78,11 +78,11 @@ vthr2    thr2     0 {vdd}
 vthr1    thr1     0 0
 vthr0    thr0     0 0
 
-* stop clock through 50 ohm: release edges at 0.3 and 1.0 ns, the empty
-* conversion at 2.5 ns, then the edge that ends the interval
-vstop    stop_src 0 pwl(0 0 0.25n 0 0.35n {vdd} 0.55n {vdd} 0.65n 0
-+                       0.95n 0 1.05n {vdd} 1.25n {vdd} 1.35n 0
-+                       2.45n 0 2.55n {vdd} 5.45n {vdd} 5.55n 0
+* stop clock through 50 ohm: release edges at 0.6 and 1.6 ns, the empty
+* conversion at 3.2 ns, then the edge that ends the interval
+vstop    stop_src 0 pwl(0 0 0.55n 0 0.65n {vdd} 1.05n {vdd} 1.15n 0
++                       1.55n 0 1.65n {vdd} 2.05n {vdd} 2.15n 0
++                       3.15n 0 3.25n {vdd} 6.15n {vdd} 6.25n 0
 +                       {edge-0.05n} 0 {edge+0.05n} {vdd})
 rstop    stop_src stop 50
 

@@ -43,3 +43,9 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 3. The wake deck was stopped by a 40 minute limit at first, since it takes about 44 min of CPU at tt. Its limit is now 120 min, and the deck time stands in signoff/pending.
 4. A trial deck with hits closer than about 25 ns lost some, since the discriminator stays high for about 25 ns after a 20 photoelectron hit while the front end recovers. Every bench keeps hits at least 37 ns apart.
 
+
+## 5 Benches
+
+1. The first chan deck that brought its state in through the pins read vring 7 mV low at the hit, and it kept drifting by 10 mV over a 50 ns conversion (tt, schematic). The reset pulse clears the code register to 32, which the string sees until the switched logic leaves reset, and both rings stay parked for that time. Fix: the deck starts the select's output nets on the working code, the release edges come at 0.3 and 1.0 ns, and vring starts low by the rise measured in a first run, so that it is at its settled value when the dummy ring starts. A residual drift remained with the regulator of that time, whose gate network settles with a tail of about 250 ns.
+2. The wake bench released pd 0.1 ns after the stop pulse began to fall, while stop was still above the gate's threshold, so it made an early gated edge and ready rose one stop edge before the late case. The same overlap explains the earlier finding that ready rose on the 12th stop edge instead of the 13th gated edge. Fix: the release comes after the falling edge has ended.
+3. A command bench that exits non-zero loses every figure it printed, so a wake run with no valid code gave no ready margin either. Fix: wake.py prints what it measured and leaves out wake_ns, whose row then fails as not measured.
