@@ -22,15 +22,15 @@ xbias  ibias nbias pd pdb vdd_rest 0 bias
 
 * pulse chain
 xsipm  in sipm amp={pe} start=20n
-xfe    in out vg nbias pd pdb vdd_fe 0 fe
-xdisc  out vg nbias 0 0 0 thr1 thr0 hit pd pdb vdd_disc 0 disc
+xfe    in out vg ntail nbias pd pdb vdd_fe 0 fe
+xdisc  out vg nbias ntail 0 0 0 thr1 thr0 hit pd pdb vdd_disc 0 disc
 xinv   hitb hit vdd_rest 0 sg13g2_inv_1
 xnand  gated hit hitb vdd_rest 0 sg13g2_nand2_1
 
 * input resistance chain
 Iac    0 in2 dc 0 ac 1
-xfe2   in2 out2 vg2 nbias pd pdb vdd_rest 0 fe
-xdisc2 out2 vg2 nbias 0 0 0 thr1 thr0 hit2 pd pdb vdd_rest 0 disc
+xfe2   in2 out2 vg2 ntail2 nbias pd pdb vdd_rest 0 fe
+xdisc2 out2 vg2 nbias ntail2 0 0 0 thr1 thr0 hit2 pd pdb vdd_rest 0 disc
 
 .control
 set num_threads=1

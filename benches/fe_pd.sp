@@ -16,8 +16,8 @@ Rchip    ibias  0  100meg
 
 xbias  ibias nbias pd pdb vdd_bias 0 bias
 xsipm  in sipm amp=1 start=1
-xfe    in out vg nbias pd pdb vdd_fe 0 fe
-xdisc  out vg nbias thr 0 thr 0 thr hit pd pdb vdd_disc 0 disc
+xfe    in out vg ntail nbias pd pdb vdd_fe 0 fe
+xdisc  out vg nbias ntail thr 0 thr 0 thr hit pd pdb vdd_disc 0 disc
 xinv   hitb hit vdd_bias 0 sg13g2_inv_1
 xnand  gated hit hitb vdd_bias 0 sg13g2_nand2_1
 

@@ -1,21 +1,35 @@
 fe wake bench
 * ---------------------------------------------------------------------------
-* fe_wake.sp    settling of the fe output against the threshold after pd
+* fe_wake.sp    front-end settling, start mask and false starts after pd
 * ---------------------------------------------------------------------------
 * The front end is released from power-down with the SiPM attached and the
-* chip's bias mirror driving ibias, as in the macro. settle_ns is the time
-* from release until v(out) - v(ref) stays within one threshold step of its
-* value 3 us later.
+* chip's bias mirror driving ibias, as in the macro. The first run has no
+* hit, so every rising edge of hit is a false start. Its last 50 ns give the
+* settled values. The second run puts a single photon 5 ns after the mask
+* opens, which must give exactly one hit.
+*
+* fe_settle_ns   out stays within one threshold step (2.5 mV) of its settled
+*                value
+* ref_settle_ns  the threshold (ref) stays within one step of its settled value
+* vg_settle_ns   vg stays within 1 % of its settled value
+* boost_end_ns   the boost of the fe bias ends
+* mask_open_ns   armed rises inside disc
+* mask_margin_ns mask_open_ns minus the later of fe_settle_ns and
+*                ref_settle_ns, must be positive
+* open_margin_mv out minus ref when the mask opens
+* Times are from pd release.
 
 .param release = 50n
-.param window  = 3u
+.param hit_at  = 10u
+.param pe      = 1
 
 .include $ROOT/benches/chip.inc
 
 * supplies and controls
 Vdd      vdd       0  {vdd}
 Vchip    vchip     0  {vdd}
-Vpd      pd        0  pwl(0 {vdd} {release} {vdd} {release+0.1n} 0)
+Vpd_src  pd_src    0  pwl(0 {vdd} {release} {vdd} {release+0.2n} 0)
+Rpd      pd_src    pd 1k
 Vthr1    thr1      0  {vdd}
 
 * pd inverter as in the macro, and the regulator's mirror unit on nbias
@@ -24,31 +38,107 @@ xchip    ibias vchip chip_bias
 xregunit vdd nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 xbias  ibias nbias pd pdb vdd 0 bias
-xsipm  in sipm amp=1 start=1
-xfe    in out vg nbias pd pdb vdd 0 fe
-xdisc  out vg nbias 0 0 0 thr1 0 hit pd pdb vdd 0 disc
+xsipm  in sipm amp={pe} start={hit_at}
+xfe    in out vg ntail nbias pd pdb vdd 0 fe
+xdisc  out vg nbias ntail 0 0 0 thr1 0 hit pd pdb vdd 0 disc
 xinv   hitb hit vdd 0 sg13g2_inv_1
 xnand  gated hit hitb vdd 0 sg13g2_nand2_1
 
 .control
 set num_threads=1
-save v(out) v(xdisc.ref) v(vg) v(in) v(nbias) v(xfe.nfilter) v(xfe.vc) v(xfe.pbias) v(hit)
-tran 1n 3.05u
+save v(vdd) v(pd) v(out) v(xdisc.tap0) v(xdisc.ref) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xfe.boost) v(xfe.pbias)
+
+* ---------------------------------------------------------------------------
+* No hit: settling, mask and false starts
+* ---------------------------------------------------------------------------
+tran 0.5n 3.05u
+meas tran supply     avg v(vdd)           from=0 to=40n
+meas tran release    when v(pd)='supply/2' fall=1
+meas tran out_end    avg v(out)           from=3.0u to=3.05u
+meas tran vg_end     avg v(vg)            from=3.0u to=3.05u
+meas tran ref_end    avg v(xdisc.ref)     from=3.0u to=3.05u
+meas tran t_open     when v(xdisc.armed)='supply/2' rise=1
+meas tran t_boost    when v(xfe.boost)='supply/2' fall=1
+let out_outside = abs(v(out) - out_end) gt 2.5e-3
+let ref_outside = abs(v(xdisc.ref) - ref_end) gt 2.5e-3
+let vg_outside = abs(v(vg) - vg_end) gt 0.01*vg_end
+let fe_settle_ns = 1e9*(vecmax(out_outside*time) - release)
+let ref_settle_ns = 1e9*(vecmax(ref_outside*time) - release)
+let vg_settle_ns = 1e9*(vecmax(vg_outside*time) - release)
+let mask_open_ns = 1e9*(t_open - release)
+let boost_end_ns = 1e9*(t_boost - release)
+let settled_ns = fe_settle_ns
+if ref_settle_ns > fe_settle_ns
+  let settled_ns = ref_settle_ns
+end
+let mask_margin_ns = mask_open_ns - settled_ns
+
+* rising edges of hit, one pass over the samples
+let level = v(hit)
+let points = length(level)
+let false_starts = 0
+let high = 0
+let index = 0
+while index < points
+  if level[index] > supply/2
+    if high = 0
+      let false_starts = false_starts + 1
+    end
+    let high = 1
+  else
+    let high = 0
+  end
+  let index = index + 1
+end
+
+* margin against a start at the mask opening, settled value 5 mV at code 2
 let margin = v(out) - v(xdisc.ref)
-meas tran margin_end avg margin  from=3.03u to=3.05u
-meas tran vg_end     avg v(vg)   from=3.03u to=3.05u
-meas tran in_end     avg v(in)   from=3.03u to=3.05u
-let outside = abs(margin - margin_end) gt 2.5e-3
-let settle_ns = 1e9*(vecmax(outside*time) - 50e-9)
-let vg_outside = abs(v(vg) - vg_end) gt 2e-3
-let vg_settle_ns = 1e9*(vecmax(vg_outside*time) - 50e-9)
-let in_outside = abs(v(in) - in_end) gt 2e-3
-let in_settle_ns = 1e9*(vecmax(in_outside*time) - 50e-9)
-meas tran hit_max max v(hit) from=50n to=3.05u
-echo "settle_ns = $&settle_ns"
+meas tran margin_open find margin at=t_open
+let open_margin_mv = 1000*margin_open
+echo "fe_settle_ns = $&fe_settle_ns"
+echo "ref_settle_ns = $&ref_settle_ns"
 echo "vg_settle_ns = $&vg_settle_ns"
-echo "in_settle_ns = $&in_settle_ns"
-echo "hit_max = $&hit_max"
-wrdata wake.txt v(out) v(xdisc.ref) v(vg) v(in) v(nbias) v(xfe.nfilter) v(xfe.vc) v(xfe.pbias)
+echo "boost_end_ns = $&boost_end_ns"
+echo "mask_open_ns = $&mask_open_ns"
+echo "mask_margin_ns = $&mask_margin_ns"
+echo "open_margin_mv = $&open_margin_mv"
+echo "false_starts = $&false_starts"
+wrdata wake.txt v(out) v(xdisc.tap0) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xdisc.ref) v(xfe.boost) v(xfe.pbias)
+
+* ---------------------------------------------------------------------------
+* A single photon 5 ns after the mask opens
+* ---------------------------------------------------------------------------
+let first_hit = t_open + 5n
+let stop_at = first_hit + 60n
+let half = supply/2
+set first_hit = $&first_hit
+set stop_at = $&stop_at
+set half = $&half
+alterparam hit_at = $first_hit
+reset
+tran 0.1n $stop_at
+meas tran t_cross when v(out)=v(xdisc.ref) fall=1 from=$first_hit
+meas tran t_hit   when v(hit)=$half rise=1
+let level = v(hit)
+let points = length(level)
+let edges = 0
+let high = 0
+let index = 0
+while index < points
+  if level[index] > $half
+    if high = 0
+      let edges = edges + 1
+    end
+    let high = 1
+  else
+    let high = 0
+  end
+  let index = index + 1
+end
+let first_hit_edges = edges
+wrdata hit.txt v(out) v(xdisc.ref) v(hit) v(xdisc.armed)
+let first_hit_delay_ns = 1e9*(t_hit - t_cross)
+echo "first_hit_edges = $&first_hit_edges"
+echo "first_hit_delay_ns = $&first_hit_delay_ns"
 .endc
 .end

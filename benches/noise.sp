@@ -18,8 +18,8 @@ Ihold    in  0  dc 0 ac 0
 
 xbias  ibias nbias pd pdb vdd 0 bias
 xsipm  in sipm amp=1 start=20n
-xfe    in out vg nbias pd pdb vdd 0 fe
-xdisc  out vg nbias 0 0 0 thr1 0 hit pd pdb vdd 0 disc
+xfe    in out vg ntail nbias pd pdb vdd 0 fe
+xdisc  out vg nbias ntail 0 0 0 thr1 0 hit pd pdb vdd 0 disc
 xinv   hitb hit vdd 0 sg13g2_inv_1
 xnand  gated hit hitb vdd 0 sg13g2_nand2_1
 

@@ -24,7 +24,7 @@ Vramp    source    0  pwl(0 {center+span} 100n {center+span} {100n+ramp} {center
 Rsource  source    in 800
 
 xbias  ibias nbias pd pdb vdd 0 bias
-xdut   in vg nbias 0 0 thr2 0 0 hit pd pdb vdd 0 disc
+xdut   in vg nbias nbias 0 0 thr2 0 0 hit pd pdb vdd 0 disc
 xinv   hitb hit vdd 0 sg13g2_inv_1
 xnand  gated hit hitb vdd 0 sg13g2_nand2_1
 

@@ -24,6 +24,33 @@ LOAD_UNIT     = (2, 11.3)
 HEADER_FINGER = (1.5, 0.3)
 REPLICA_RATIO = 42
 
+# wake boost: extra replicas at 7 times the current, and the timer's rppd length and cmim side (um)
+BOOST       = 7
+BOOST_TIMER = (520, 25.8)
+
+
+# ---------------------------------------------------------------------------
+# Wake timer
+# ---------------------------------------------------------------------------
+
+def wake_timer(sheet, x, y, out, resistor_length, capacitor_side, note):
+    """RC ramp from pd release into a Schmitt trigger; out stays high until the ramp passes it."""
+    sheet.text(x, y - 160, note)
+    sheet.mos("p", "Mtimerfeed", x, y, d="timerfeed", g="pd", s="vdd", b="vdd", w=0.5, l=L_MIN,
+              note="static switch, off in power-down")
+    sheet.rppd("Rtimer", x + 500, y, p="timerfeed", m="timer", w=0.5, l=resistor_length)
+    sheet.cmim("Ctimer", x + 900, y, "timer", "vss", w=capacitor_side, l=capacitor_side)
+    sheet.mos("n", "Mtimerreset", x + 1300, y, d="timer", g="pd", s="vss", b="vss", w=0.5, l=L_MIN,
+              note="empties Ctimer in power-down")
+
+    sheet.mos("p", "Mschmittp1", x, y + 200, d="schmittp", g="timer", s="vdd", b="vdd", w=1, l=L_MIN)
+    sheet.mos("p", "Mschmittp2", x, y + 350, d=out, g="timer", s="schmittp", b="vdd", w=1, l=L_MIN)
+    sheet.mos("n", "Mschmittn2", x, y + 500, d=out, g="timer", s="schmittn", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("n", "Mschmittn1", x, y + 650, d="schmittn", g="timer", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("n", "Mschmittfn", x + 500, y + 575, d="vdd", g=out, s="schmittn", b="vss", w=0.5, l=L_MIN,
+              note="hysteresis, so the slow ramp gives one clean edge")
+    sheet.mos("p", "Mschmittfp", x + 500, y + 275, d="vss", g=out, s="schmittp", b="vdd", w=0.5, l=L_MIN)
+
 
 # ---------------------------------------------------------------------------
 # bias
@@ -54,8 +81,8 @@ def bias(folder):
 
 def front_end(folder):
     sheet = Sheet("fe", "common-gate SiPM current buffer", GENERATOR, folder)
-    sheet.ports_column([("in", "in"), ("out", "out"), ("out", "vg"), ("in", "nbias"), ("in", "pd"),
-                        ("in", "pdb"), ("inout", "vdd"), ("inout", "vss")])
+    sheet.ports_column([("in", "in"), ("out", "out"), ("out", "vg"), ("out", "ntail"), ("in", "nbias"),
+                        ("in", "pd"), ("in", "pdb"), ("inout", "vdd"), ("inout", "vss")])
 
     sheet.text(-400, -760, "load, two 1.5 kOhm units in parallel, 750 Ohm in all")
     sheet.mos("p", "Mheader", -400, -600, d="supply", g="pd", s="vdd", b="vdd",
@@ -72,14 +99,15 @@ def front_end(folder):
               note="keeps ro of Mgate from raising the input resistance")
     sheet.mos("n", "Mgate", -400, -200, d="drain", g="vg", s="in", b="vss", w=800, l=L_MIN, ng=40,
               note="near weak inversion at 0.4 mA for gm + gmb of 10 mS")
-    sheet.mos("n", "Mtail", -400, -50, d="in", g="nfilter", s="vss", b="vss",
+    sheet.mos("n", "Mtail", -400, -50, d="in", g="ntail", s="vss", b="vss",
               w=REPLICA_RATIO * UNIT[0], l=UNIT[1], ng=REPLICA_RATIO,
               note="42 units, the input at 0.26 V loses 5 % to channel-length modulation")
 
     sheet.text(-400, 100, "gate bias")
-    sheet.rppd("Rfilter", -400, 200, p="nbias", m="nfilter", w=0.5, l=97,
-               note="1.6 MHz pole with Cfilter on the mirror noise")
-    sheet.cmim("Cfilter", 300, 200, "nfilter", "vss", w=36.5, l=36.5, note="2 pF")
+    sheet.rppd("Rfilter", -400, 200, p="nbias", m="ntail", w=0.5, l=388,
+               note="1.6 MHz pole with Cfilter on the mirror noise, shared with the disc replica tail")
+    sheet.cmim("Cfilter", 300, 200, "ntail", "vss", w=18.3, l=18.3,
+               note="0.5 pF, small so that nbias slews fast while Rfilter is bypassed")
     sheet.mos("n", "Mreference", 700, 200, d="pbias", g="nbias", s="vss", b="vss", w=0.5, l=UNIT[1],
               note="2.5 uA, a quarter unit ahead of Rfilter for a fast wake")
     sheet.mos("p", "Mpdiode", 1600, 200, d="pbias", g="pbias", s="vdd", b="vdd", w=2, l=1, ng=2,
@@ -103,10 +131,60 @@ def front_end(folder):
                note="1 pF holds vc against the Mcascode overlap")
 
     sheet.text(-400, 650, "power-down, static switches of minimum size")
-    sheet.mos("n", "Mfilteroff", -400, 750, d="nfilter", g="pd", s="vss", b="vss", w=1, l=L_MIN)
+    sheet.mos("n", "Mfilteroff", -400, 750, d="ntail", g="pd", s="vss", b="vss", w=1, l=L_MIN)
     sheet.mos("p", "Mpbiasoff", -100, 750, d="pbias", g="pdb", s="vdd", b="vdd", w=1, l=L_MIN)
     sheet.mos("n", "Mgateoff", 200, 750, d="vg", g="pd", s="vss", b="vss", w=1, l=L_MIN)
     sheet.mos("n", "Mcascodeoff", 500, 750, d="vc", g="pd", s="vss", b="vss", w=1, l=L_MIN)
+
+    # wake boost
+    # Each boost replica runs at BOOST times the current of its own replica with the same
+    # current density, so vg and vc keep their value when it is switched out.
+    wake_timer(sheet, -400, 1100, "boost", BOOST_TIMER[0], BOOST_TIMER[1],
+               "boost timer, about 200 ns at tt after pd release")
+
+    sheet.text(-400, 1900, "wake boost: filter bypass and replicas at 8 times the current")
+    sheet.mos("n", "Mfilterbypass", -400, 2000, d="nbias", g="boost", s="ntail", b="vss", w=1, l=L_MIN,
+              note="shorts Rfilter, so ntail charges with nbias")
+
+    # Each boost replica is complete on its own node and joins vg or vc through a link, so
+    # opening the link at the boost end leaves both sides balanced. The boost mirrors take their
+    # gate from a diode of their own, since a link to pbias would not conduct near 0.5 V at
+    # slow_cold. They turn off a few ns after the links have opened.
+    sheet.mos("n", "Mreferenceboost", -400, 2200, d="referenceboostdrain", g="nbias", s="vss", b="vss",
+              w=4 * 0.5, l=UNIT[1], ng=4, note="four copies of Mreference as fingers, 10 uA, left on after "
+              "the boost")
+    sheet.mos("n", "Mreferenceboostpd", 0, 2200, d="pboost", g="pdb", s="referenceboostdrain", b="vss",
+              w=4, l=L_MIN, note="stacks the leakage of Mreferenceboost in power-down")
+    sheet.mos("p", "Mpdiodeboost", 400, 2200, d="pboost", g="pboost", s="vdd", b="vdd", w=8, l=1, ng=8,
+              note="four times Mpdiode, the current density of every PMOS mirror")
+    sheet.mos("p", "Mpboostpd", 800, 2050, d="pboost", g="pdb", s="vdd", b="vdd", w=0.5, l=L_MIN,
+              note="boost mirrors off in power-down, where boost is high")
+    sheet.mos("p", "Mpboostoff", 800, 2200, d="pboost", g="boost", s="vdd", b="vdd", w=1, l=L_MIN,
+              note="holds pboost within 20 mV of vdd against Mreferenceboost after the boost")
+    sheet.mos("n", "Mboostinvn", 1200, 2350, d="boostb", g="boost", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Mboostinvp", 1200, 2200, d="boostb", g="boost", s="vdd", b="vdd", w=1, l=L_MIN)
+
+    sheet.mos("p", "Mpgateboost", -400, 2500, d="gateboost", g="pboost", s="vdd", b="vdd",
+              w=BOOST * 5, l=1, ng=BOOST * 5, note="Mpgate times 7")
+    sheet.mos("n", "Mgateboost", 300, 2500, d="gateboost", g="gateboost", s="gateboostsource", b="vss",
+              w=BOOST * 12.5, l=L_MIN, ng=BOOST, note="Mgatecopy times 7")
+    for index in range(BOOST):
+        sheet.rppd(f"Rsourceboost{index + 1}", 700 + 100 * index, 2500, p="gateboostsource", m="vss",
+                   w=0.5, l=80.9, note="seven copies of Rsource in parallel" if index == 0 else "")
+    sheet.mos("n", "Mgatelinkn", 1500, 2500, d="vg", g="boost", s="gateboost", b="vss", w=4, l=L_MIN,
+              note="carries the charge of vg up to 0.4 V")
+    sheet.mos("p", "Mgatelinkp", 1900, 2500, d="gateboost", g="boostb", s="vg", b="vdd", w=16, l=L_MIN, ng=4,
+              note="carries it from 0.5 V")
+
+    sheet.mos("p", "Mpcascodeboost", -400, 2800, d="cascodeboost", g="pboost", s="vdd",
+              b="vdd", w=BOOST * 3, l=1, ng=BOOST * 3, note="Mpcascode times 7")
+    sheet.mos("n", "Mcascodeboost", 300, 2800, d="cascodeboost", g="cascodeboost", s="cascodeboostsource",
+              b="vss", w=BOOST * 0.75, l=L_MIN, ng=BOOST, note="Mcascodecopy times 7")
+    for index in range(BOOST):
+        sheet.rppd(f"Rdrainboost{index + 1}", 700 + 100 * index, 2800, p="cascodeboostsource", m="vss",
+                   w=0.5, l=233, note="seven copies of Rdrain in parallel" if index == 0 else "")
+    sheet.mos("n", "Mcascodelinkn", 1500, 2800, d="vc", g="boost", s="cascodeboost", b="vss", w=2, l=L_MIN)
+    sheet.mos("p", "Mcascodelinkp", 1900, 2800, d="cascodeboost", g="boostb", s="vc", b="vdd", w=4, l=L_MIN)
     return sheet
 
 
@@ -125,10 +203,13 @@ STAGE2      = (24, 0.3, 4)
 TAIL1_UNITS = 20
 TAIL2_UNITS = 5
 
+# start mask timer: rppd length and cmim side (um)
+MASK_TIMER  = (500, 36.5)
+
 
 def discriminator(folder):
     sheet = Sheet("disc", "SiPM discriminator with replica threshold", GENERATOR, folder)
-    ports = [("in", "in"), ("in", "vg"), ("in", "nbias")]
+    ports = [("in", "in"), ("in", "vg"), ("in", "nbias"), ("in", "ntail")]
     ports += [("in", f"thr{bit}") for bit in reversed(range(THRESHOLD_BITS))]
     ports += [("out", "hit"), ("in", "pd"), ("in", "pdb"), ("inout", "vdd"), ("inout", "vss")]
     sheet.ports_column(ports)
@@ -147,13 +228,14 @@ def discriminator(folder):
 
     sheet.mos("n", "Mreplicagate", 300, -600, d="tap31", g="vg", s="replicasource", b="vss", w=13, l=L_MIN,
               note="fe Mgate / 42, narrowed for DIBL at the higher Vds of the string")
-    sheet.text(300, -480, "4 x 4 mirror units, a quarter of the mismatch of one and 3 % less current")
+    sheet.text(300, -480, "4 x 4 mirror units on the fe tail bias, a quarter of the mismatch of one and "
+               "3 % less current")
     for column in range(4):
         for row in range(4):
             drain = "replicasource" if row == 0 else f"stack{column}_{row}"
             source = "vss" if row == 3 else f"stack{column}_{row + 1}"
             sheet.mos("n", f"Mreplicatail{column}_{row}", 300 + 250 * column, -380 + 150 * row,
-                      d=drain, g="nbias", s=source, b="vss", w=UNIT[0], l=UNIT[1])
+                      d=drain, g="ntail", s=source, b="vss", w=UNIT[0], l=UNIT[1])
 
     # threshold string
     sheet.text(1400, -760, "threshold string, 2.5 mV a step at 9.2 uA")
@@ -207,10 +289,13 @@ def discriminator(folder):
               ng=STAGE2[2], note="half of Mload at 50 uA, no systematic offset")
     sheet.mos("n", "Mtail2", 1400, 3650, d="stage2", g="nbias", s="vss", b="vss", w=TAIL2_UNITS * UNIT[0],
               l=UNIT[1], ng=TAIL2_UNITS, note="50 uA, five units")
-    sheet.mos("n", "Mbuf1n", 2200, 3500, d="hitb", g="stage2", s="vss", b="vss", w=0.5, l=L_MIN,
-              note="inverter")
+    sheet.mos("n", "Mbuf1n", 2200, 3500, d="hitb", g="stage2", s="masksource", b="vss", w=1, l=L_MIN,
+              note="nand with armed, two 1 um in series pull down as the 0.5 um inverter did")
+    sheet.mos("n", "Mmaskn", 2200, 3650, d="masksource", g="armed", s="vss", b="vss", w=1, l=L_MIN)
     sheet.mos("p", "Mbuf1p", 2200, 3350, d="hitb", g="stage2", s="vdd", b="vdd", w=1, l=L_MIN,
-              note="inverter")
+              note="nand with armed")
+    sheet.mos("p", "Mmaskp", 1900, 3350, d="hitb", g="armed", s="vdd", b="vdd", w=0.5, l=L_MIN,
+              note="holds hit low until armed")
     sheet.mos("n", "Mbuf2n", 2500, 3500, d="hit", g="hitb", s="vss", b="vss", w=2, l=L_MIN,
               note="drives the gating logic")
     sheet.mos("p", "Mbuf2p", 2500, 3350, d="hit", g="hitb", s="vdd", b="vdd", w=4, l=0.2,
@@ -222,6 +307,12 @@ def discriminator(folder):
               note="every path of both stages passes it")
     sheet.mos("n", "Mstage2off", 700, 3950, d="stage2", g="pd", s="vss", b="vss", w=1, l=L_MIN,
               note="hit low, static switch of minimum size")
+
+    # start mask
+    wake_timer(sheet, -400, 4300, "masked", MASK_TIMER[0], MASK_TIMER[1],
+               "start mask, hit held low for about 350 ns at tt after pd release")
+    sheet.mos("n", "Marmedn", 600, 4600, d="armed", g="masked", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Marmedp", 600, 4450, d="armed", g="masked", s="vdd", b="vdd", w=1, l=L_MIN)
     return sheet
 
 

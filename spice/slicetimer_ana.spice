@@ -15,8 +15,8 @@ xpdb     pdb pd                                        vdd vss sg13g2_inv_1
 xbias    ibias nbias pd pdb vdd vss                    bias
 
 * front end and discriminator
-xfe      sipm_in fe_out vg nbias pd pdb vdd vss        fe
-xdisc    fe_out vg nbias thr4 thr3 thr2 thr1 thr0 hit pd pdb vdd vss disc
+xfe      sipm_in fe_out vg ntail nbias pd pdb vdd vss  fe
+xdisc    fe_out vg nbias ntail thr4 thr3 thr2 thr1 thr0 hit pd pdb vdd vss disc
 
 * ring supply
 xreg     vref vring vring vcode5 vcode4 vcode3 vcode2 vcode1 vcode0 nbias pd pdb vdd vss reg
