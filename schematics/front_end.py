@@ -44,12 +44,19 @@ def wake_timer(sheet, x, y, out, resistor_length, capacitor_side, note):
               note="empties Ctimer in power-down")
 
     sheet.mos("p", "Mschmittp1", x, y + 200, d="schmittp", g="timer", s="vdd", b="vdd", w=1, l=L_MIN)
-    sheet.mos("p", "Mschmittp2", x, y + 350, d=out, g="timer", s="schmittp", b="vdd", w=1, l=L_MIN)
-    sheet.mos("n", "Mschmittn2", x, y + 500, d=out, g="timer", s="schmittn", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Mschmittp2", x, y + 350, d="schmitt", g="timer", s="schmittp", b="vdd", w=1, l=L_MIN)
+    sheet.mos("n", "Mschmittn2", x, y + 500, d="schmitt", g="timer", s="schmittn", b="vss", w=0.5, l=L_MIN)
     sheet.mos("n", "Mschmittn1", x, y + 650, d="schmittn", g="timer", s="vss", b="vss", w=0.5, l=L_MIN)
-    sheet.mos("n", "Mschmittfn", x + 500, y + 575, d="vdd", g=out, s="schmittn", b="vss", w=0.5, l=L_MIN,
-              note="hysteresis, so the slow ramp gives one clean edge")
-    sheet.mos("p", "Mschmittfp", x + 500, y + 275, d="vss", g=out, s="schmittp", b="vdd", w=0.5, l=L_MIN)
+    sheet.mos("n", "Mschmittfn", x + 500, y + 575, d="vdd", g="schmitt", s="schmittn", b="vss", w=0.5, l=L_MIN,
+              note="hysteresis, so the slow ramp gives one edge")
+    sheet.mos("p", "Mschmittfp", x + 500, y + 275, d="vss", g="schmitt", s="schmittp", b="vdd", w=0.5, l=L_MIN)
+
+    # The Schmitt output sags for tens of ns before it snaps at slow_cold, so two inverters
+    # square it before it reaches any switch.
+    sheet.mos("p", "Mtimerbuf1p", x + 1000, y + 350, d="timerbuf", g="schmitt", s="vdd", b="vdd", w=1, l=L_MIN)
+    sheet.mos("n", "Mtimerbuf1n", x + 1000, y + 500, d="timerbuf", g="schmitt", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Mtimerbuf2p", x + 1400, y + 350, d=out, g="timerbuf", s="vdd", b="vdd", w=2, l=L_MIN)
+    sheet.mos("n", "Mtimerbuf2n", x + 1400, y + 500, d=out, g="timerbuf", s="vss", b="vss", w=1, l=L_MIN)
 
 
 # ---------------------------------------------------------------------------
