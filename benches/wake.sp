@@ -8,14 +8,16 @@ wake bench
 * release makes no early gated edge, and the first gated edge comes half a
 * period later. The switched logic leaves reset on the second gated edge, the
 * readout is ready on its fifth capture (the seventh gated edge), and the
-* first valid code comes on the eighth. A hit comes 30 ns before every stop
+* first valid code would come on the eighth; the start mask of the front end
+* opens as late as 739 ns at slow_cold, so the run goes on to the 13th edge.
+* A hit comes 30 ns before every stop
 * edge after release. vring, ready, valid and run are written out for
 * benches/wake.py.
 
 .param period  = 66.26n
 .param first   = 10n
 .param release = {first + period/2 + 0.35n}
-.param edges   = 8
+.param edges   = 13
 
 .param stop_time = {first + edges*period + 10n}
 .csparam t_stop = {stop_time}
