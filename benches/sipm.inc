@@ -6,10 +6,10 @@
 * 1 ns, sunk from the terminal. It acts behind the terminal capacitance
 * (40 pF) and the series resistance of the terminal and its bond (10 Ohm).
 * amp is in photoelectrons and applies to every hit. start places the
-* first hit, and start2 to start12 place further hits on the same SiPM.
+* first hit, and start2 to start13 place further hits on the same SiPM.
 
 .subckt sipm term params: amp=1 start=5n start2=1 start3=1 start4=1
-+ start5=1 start6=1 start7=1 start8=1 start9=1 start10=1 start11=1 start12=1
++ start5=1 start6=1 start7=1 start8=1 start9=1 start10=1 start11=1 start12=1 start13=1
 
 * pulse shape
 .param peak  = {amp*100u}
@@ -34,4 +34,5 @@ Ihit9  cell  0  exp(0 {peak} {start9} {rise} {start9+edge} {decay})
 Ihit10 cell  0  exp(0 {peak} {start10} {rise} {start10+edge} {decay})
 Ihit11 cell  0  exp(0 {peak} {start11} {rise} {start11+edge} {decay})
 Ihit12 cell  0  exp(0 {peak} {start12} {rise} {start12+edge} {decay})
+Ihit13 cell  0  exp(0 {peak} {start13} {rise} {start13+edge} {decay})
 .ends sipm

@@ -84,6 +84,7 @@ xsipm    sipm_in sipm amp=20 start={first+period-30n} start2={first+2*period-30n
 +        start6={first+6*period-30n} start7={first+7*period-30n} start8={first+8*period-30n}
 +        start9={first+9*period-30n} start10={first+10*period-30n}
 +        start11={first+11*period-30n} start12={first+12*period-30n}
++        start13={first+13*period-30n}
 
 xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start busy load
 +    work5 work4 work3 work2 work1 work0
