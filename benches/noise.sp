@@ -1,13 +1,30 @@
 noise bench
 * ---------------------------------------------------------------------------
-* noise.sp    jitter of fe and disc estimated from .noise
+* noise.sp    interval jitter of front end, disc, ring and ring supply
 * ---------------------------------------------------------------------------
-* An estimate from .noise, not a transient noise run. It holds the front end
-* and the discriminator only; the ring's own share is not in jitter_ps yet.
-* A DC current sunk from the input holds the comparator at its decision
-* point (stage2 at half supply). The noise at stage1 there, integrated
-* from 100 kHz to 10 GHz, is divided by the stage1 slope of a single-photon
-* pulse at the same point. Slower noise acts as baseline wander.
+* An estimate from .noise, not a transient noise run. Every share is noise
+* integrated from 100 kHz, because slower noise acts as baseline wander or
+* as a drift of the calibrated LSB, and jitter_ps is the root sum of squares
+* of the shares at a 20 ns interval.
+*
+* Front end and discriminator: a DC current sunk from the input holds the
+* comparator at its decision point (stage2 at half supply). The noise at
+* stage1 there is divided by the stage1 slope of a pulse of one
+* photoelectron at the same point, 63 mV/ns at tt, 72 mV/ns at slow_cold
+* and 41 mV/ns at fast_hot (stage1_slope_mv_ns).
+*
+* Ring supply: the regulator at the corner's own code with the vring/2
+* divider and the ring as a noiseless conductance equal to its measured
+* dI/dV. The interval error is T S v/V, where v is vring's noise averaged
+* over the interval (weight sinc^2(f T)) and S = d ln(LSB)/d ln(vring) is
+* measured on a free-running mgro_core 10 mV either side of vring.
+*
+* Ring: one mgro_stage with its output held at vring/2 and its inputs at the
+* balance point gives the output noise current S_i. Over an interval T the
+* stages add sqrt(S_i T/2) of charge noise to the edges, which the node
+* capacitance times the edge slope turns into time. The capacitance is the
+* ring's charge per period over 9 nodes and vring, so crowbar current makes
+* it, and the ring's share, an underestimate.
 
 Vdd      vdd       0  {vdd}
 Vpd      pd        0  0
@@ -22,6 +39,43 @@ xfe    in out vg ntail nbias pd pdb vdd 0 fe
 xdisc  out vg nbias ntail 0 0 0 thr1 0 hit pd pdb vdd 0 disc
 xinv   hitb hit vdd 0 sg13g2_inv_1
 xnand  gated hit hitb vdd 0 sg13g2_nand2_1
+
+* ring supply at the own code
+.include $ROOT/spice/reg.spice
+.include $ROOT/benches/corner_code.inc
+.param vprobe=0 ringvdd=0 slope=1n vfloor=0 vstage=0.8 vbalance=0.4
+vreference reference 0 dc 0.40 ac 0
+rreference reference vref 10k
+vcode5 vcode5 0 {vdd*bit5}
+vcode4 vcode4 0 {vdd*bit4}
+vcode3 vcode3 0 {vdd*bit3}
+vcode2 vcode2 0 {vdd*bit2}
+vcode1 vcode1 0 {vdd*bit1}
+vcode0 vcode0 0 {vdd*bit0}
+xreg vref vring vring vcode5 vcode4 vcode3 vcode2 vcode1 vcode0 nbias pd pdb vdd 0 reg
+xrefhi  vring ref 0 rppd w=0.5u l=77u m=1 b=0
+xreflo  ref   0   0 rppd w=0.5u l=77u m=1 b=0
+xrefcap ref   0     cap_cmim w=20u l=20u m=1
+vfloor  floor 0 {vfloor}
+gring   vring floor vring floor {slope}
+
+* ring on its own supplies, running from 2 ns
+* Both stay at 0 V outside the ring's own runs, because a parked ring makes
+* the operating points of the bisections above fall back on source stepping.
+vring_probe ring_supply 0 {vprobe}
+vring_vdd   ring_vdd    0 {ringvdd}
+vpark  park  0 pwl(0 {ringvdd} 1n {ringvdd} 1.1n 0)
+vparkb parkb 0 pwl(0 0 1n 0 1.1n {ringvdd})
+ven    en    0 pwl(0 0 2n 0 2.1n {ringvdd})
+venb   enb   0 pwl(0 {ringvdd} 2n {ringvdd} 2.1n 0)
+xring en enb park parkb n0 n1 n2 n3 n4 n5 n6 n7 n8 tap ring_supply ring_vdd 0 mgro_core
+
+* one stage held at its balance point
+vstage  stage_supply 0 {vstage}
+vinputs inputs 0 dc {vbalance} ac 0
+vhold   held 0 {vstage/2}
+hsense  sense 0 vhold 1
+xstage  inputs inputs inputs vdd 0 0 vdd 0 vdd held stage_supply 0 mgro_stage
 
 .control
 set num_threads=1
@@ -68,13 +122,142 @@ meas tran out_slope find out_rate at=t_out
 let stage1_noise_mv = 1000*$stage1_noise
 let out_noise_mv = 1000*$out_noise
 let out_slope_mv_ns = 1e-6*out_slope
-let jitter_ps = 1e12*$stage1_noise/stage1_slope
+let fe_disc_jitter_ps = 1e12*$stage1_noise/stage1_slope
 let fe_jitter_ps = 1e12*$out_noise/out_slope
+let stage1_slope_mv_ns = 1e-6*stage1_slope
+set fe_disc = $&fe_disc_jitter_ps
 echo "stage1_noise_mv = $&stage1_noise_mv"
+echo "stage1_slope_mv_ns = $&stage1_slope_mv_ns"
 echo "out_noise_mv = $&out_noise_mv"
 echo "out_slope_mv_ns = $&out_slope_mv_ns"
-echo "jitter_ps = $&jitter_ps"
+echo "fe_disc_jitter_ps = $&fe_disc_jitter_ps"
 echo "fe_jitter_ps = $&fe_jitter_ps"
+
+* vring at the own code
+save all
+op
+set supply = $&v(vring)
+set vdd_value = $&v(vdd)
+echo "vring_v = $supply"
+
+* ring current, period and edge rate 10 mV either side
+save vring_probe#branch n0
+let low = $supply - 0.01
+let high = $supply + 0.01
+set low = $&low
+set high = $&high
+alterparam ringvdd = $vdd_value
+alterparam vprobe = $low
+reset
+tran 5p 13n
+meas tran current avg vring_probe#branch from=3n to=13n
+meas tran first when v(n0)=$low/2 rise=3
+meas tran last when v(n0)=$low/2 rise=8
+let rate = abs(deriv(v(n0)))
+meas tran edge_rate find rate at=$&last
+set edge_rate = $&edge_rate
+set current_low = $&current
+let period = (last - first)/5
+set period_low = $&period
+alterparam vprobe = $high
+reset
+tran 5p 13n
+meas tran current avg vring_probe#branch from=3n to=13n
+meas tran first when v(n0)=$high/2 rise=3
+meas tran last when v(n0)=$high/2 rise=8
+set current_high = $&current
+let period = (last - first)/5
+set period_high = $&period
+let ring_a = -($current_low + $current_high)/2
+let slope_s = ($current_low - $current_high)/0.02
+let floor_v = $supply - ring_a/slope_s
+let sensitivity = -ln($period_high/$period_low)/ln($high/$low)
+let period_s = ($period_low + $period_high)/2
+let period_ns = 1e9*period_s
+let node_f = ring_a*period_s/(9*$supply)
+set sensitivity = $&sensitivity
+set slope = $&slope_s
+set floor = $&floor_v
+set node_f = $&node_f
+let ring_ma = 1000*ring_a
+let slope_ms = 1000*slope_s
+let node_ff = 1e15*node_f
+let edge_mv_ps = 1e-9*$edge_rate
+echo "ring_ma = $&ring_ma"
+echo "ring_didv_ms = $&slope_ms"
+echo "ring_period_ns = $&period_ns"
+echo "lsb_sensitivity = $sensitivity"
+echo "node_ff = $&node_ff"
+echo "edge_mv_ps = $&edge_mv_ps"
+save all
+
+* ring supply noise with the ring as its measured conductance
+alterparam vprobe = 0
+alterparam ringvdd = 0
+alterparam slope = $slope
+alterparam vfloor = $floor
+reset
+noise v(vring) vreference dec 40 100k 1g
+setplot previous
+let frequency_points = length(frequency) - 1
+let before_last = frequency_points - 1
+set last_index = $&frequency_points
+set before_last = $&before_last
+let density = onoise_spectrum^2
+let density_upper = density[1,$last_index]
+let density_lower = density[0,$before_last]
+let frequency_upper = frequency[1,$last_index]
+let frequency_lower = frequency[0,$before_last]
+let width = frequency_upper - frequency_lower
+let vring_noise_uv = 1e6*sqrt(length(width)*mean(width*(density_upper + density_lower)/2))
+echo "vring_noise_uv = $&vring_noise_uv"
+set reg_20 = 0
+foreach interval 20 57
+  let upper_x = pi*frequency_upper*$interval*1e-9
+  let lower_x = pi*frequency_lower*$interval*1e-9
+  let weight_upper = (sin(upper_x)/upper_x)^2
+  let weight_lower = (sin(lower_x)/lower_x)^2
+  let averaged = sqrt(length(width)*mean(width*(density_upper*weight_upper + density_lower*weight_lower)/2))
+  let share_ps = 1e12*$interval*1e-9*$sensitivity*averaged/$supply
+  let averaged_uv = 1e6*averaged
+  echo "vring_noise_{$interval}ns_uv = $&averaged_uv"
+  echo "reg_jitter_{$interval}ns_ps = $&share_ps"
+  if $interval = 20
+    set reg_20 = $&share_ps
+  end
+end
+
+* stage balance point by bisection, then its output noise current
+alterparam vstage = $supply
+reset
+set low = 0
+set high = $supply
+repeat 24
+  let middle = ($low + $high)/2
+  set middle = $&middle
+  alter vinputs dc = $middle
+  op
+  if i(vhold) < 0
+    set high = $middle
+  else
+    set low = $middle
+  end
+end
+noise v(sense) vinputs lin 2 99meg 100meg
+setplot previous
+let current_density = onoise_spectrum[1]^2
+set current_density = $&current_density
+foreach interval 20 57
+  let share_ps = 1e12*sqrt($current_density*$interval*1e-9/2)/($node_f*$edge_rate)
+  echo "ring_jitter_{$interval}ns_ps = $&share_ps"
+  if $interval = 20
+    set ring_20 = $&share_ps
+  end
+end
+
+* all shares at 20 ns
+let jitter_ps = sqrt($fe_disc^2 + $reg_20^2 + $ring_20^2)
+echo "jitter_ps = $&jitter_ps"
 rusage time
 .endc
 .end

@@ -1,12 +1,19 @@
-ring supply response to code steps
+ring supply response to 8-code steps
 * ---------------------------------------------------------------------------
-* reg_step.sp    ring supply response to code steps
+* reg_step.sp    ring supply response to 8-code steps
 * ---------------------------------------------------------------------------
-* One free-running mgro_core is the load. It leaves park at 20 ns and runs
-* from 30 ns. Codes 32, 16, 48, 40, 63 and 0 follow at 1 us intervals from
-* 1 us, with 2.5 us for code 0. The steps 32 to 16, 48 to 40 and 63 to 0
-* fall, so only the ring discharges the decoupling. Settling is to 1 mV of
-* the value at the end of each window, ring ripple included.
+* Steps of 8 codes up and down at the corner's own code (at most 55), at the
+* bottom (0 and 8) and at the top (55 and 63) of the range, 700 ns apart.
+* Settling is to 1 mV of the mean over the last 50 ns of each window. The
+* load is the ring's measured current against supply (as in reg_wake) and
+* the vring/2 divider, so the ring's ripple is left out.
+
+.include $ROOT/spice/reg.spice
+.include $ROOT/benches/corner_code.inc
+
+.param vprobe=0.8
+.param i50=0 i60=0 i70=0 i80=0 i90=0 i100=0
+.param base = {min(code, 55)}
 
 * supplies and bias
 vsupply vdd 0 {vdd}
@@ -19,87 +26,91 @@ xbias   ibias nbias pd pdb vdd 0 bias
 vreference reference 0 0.40
 rreference reference vref 10k
 
-* code bits from logic, 1 ns edges
-vbit5 bit5 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 2u 0 2.001u {vdd} 5u {vdd} 5.001u 0)
-vbit4 bit4 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
-vbit3 bit3 0 pwl(0 0 3u 0 3.001u {vdd} 5u {vdd} 5.001u 0)
-vbit2 bit2 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
-vbit1 bit1 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
-vbit0 bit0 0 pwl(0 0 4u 0 4.001u {vdd} 5u {vdd} 5.001u 0)
-rbit5 bit5 vcode5 1k
-rbit4 bit4 vcode4 1k
-rbit3 bit3 vcode3 1k
-rbit2 bit2 vcode2 1k
-rbit1 bit1 vcode1 1k
-rbit0 bit0 vcode0 1k
+* code sequence, one bit pattern per window, 100 ps edges
+vsetting setting 0 pwl(0 {base} 0.7u {base} 0.7001u {base + 8} 1.4u {base + 8} 1.4001u {base}
++        2.1u {base} 2.1001u 0 2.8u 0 2.8001u 8 3.5u 8 3.5001u 0 4.2u 0 4.2001u 55
++        4.9u 55 4.9001u 63 5.6u 63 5.6001u 55)
+bcode5 vcode5 0 v={vdd}*(floor(v(setting)/32 + 0.01) - 2*floor(v(setting)/64 + 0.005))
+bcode4 vcode4 0 v={vdd}*(floor(v(setting)/16 + 0.01) - 2*floor(v(setting)/32 + 0.005))
+bcode3 vcode3 0 v={vdd}*(floor(v(setting)/8 + 0.01) - 2*floor(v(setting)/16 + 0.005))
+bcode2 vcode2 0 v={vdd}*(floor(v(setting)/4 + 0.01) - 2*floor(v(setting)/8 + 0.005))
+bcode1 vcode1 0 v={vdd}*(floor(v(setting)/2 + 0.01) - 2*floor(v(setting)/4 + 0.005))
+bcode0 vcode0 0 v={vdd}*(floor(v(setting) + 0.01) - 2*floor(v(setting)/2 + 0.005))
 
 xreg vref vring vring vcode5 vcode4 vcode3 vcode2 vcode1 vcode0 nbias pd pdb vdd 0 reg
 
-* ring load
-vpark  park0  0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
-vparkb parkb0 0 pwl(0 0 20n 0 20.1n {vdd})
-ven    en0    0 pwl(0 0 30n 0 30.1n {vdd})
-venb   enb0   0 pwl(0 {vdd} 30n {vdd} 30.1n 0)
-rpark  park0  park  1k
-rparkb parkb0 parkb 1k
-ren    en0    en    1k
-renb   enb0   enb   1k
-xring en enb park parkb n0 n1 n2 n3 n4 n5 n6 n7 n8 tap vring vdd 0 mgro_core
+* loads: vring/2 divider and ring
+xrefhi  vring ref 0 rppd w=0.5u l=77u m=1 b=0
+xreflo  ref   0   0 rppd w=0.5u l=77u m=1 b=0
+xrefcap ref   0     cap_cmim w=20u l=20u m=1
+.func ramp(v, v1, v2) {min(max((v - v1)/(v2 - v1), 0), 1)}
+bring   vring 0 i = i50*ramp(v(vring), 0.3, 0.5) + (i60 - i50)*ramp(v(vring), 0.5, 0.6)
++       + (i70 - i60)*ramp(v(vring), 0.6, 0.7) + (i80 - i70)*ramp(v(vring), 0.7, 0.8)
++       + (i90 - i80)*ramp(v(vring), 0.8, 0.9) + (i100 - i90)*ramp(v(vring), 0.9, 1.0)
++       + (i100 - i90)*max(v(vring) - 1.0, 0)/0.1
+
+* ring on its own supply, running from 2 ns
+vring_probe ring_supply 0 {vprobe}
+vpark  park  0 pwl(0 {vdd} 1n {vdd} 1.1n 0)
+vparkb parkb 0 pwl(0 0 1n 0 1.1n {vdd})
+ven    en    0 pwl(0 0 2n 0 2.1n {vdd})
+venb   enb   0 pwl(0 {vdd} 2n {vdd} 2.1n 0)
+xring en enb park parkb n0 n1 n2 n3 n4 n5 n6 n7 n8 tap ring_supply vdd 0 mgro_core
 
 .control
 set num_threads=1
+
+* ring current against supply
+save vring_probe#branch
+foreach supply 0.5 0.6 0.7 0.8 0.9 1.0
+  alterparam vprobe = $supply
+  reset
+  tran 20p 23n
+  meas tran current avg vring_probe#branch from=3n to=23n
+  let current = -current
+  let point = 100*$supply
+  set point = $&point
+  alterparam i{$point} = $&current
+end
+alterparam vprobe = 0
+
+* code steps
+reset
 save vring
-tran 50p 7.5u
-
-* 32 to 16
-meas tran start_a find v(vring) at=1u
-meas tran final_a find v(vring) at=2u
-let error_a = abs(v(vring) - final_a)
-let share_a = (start_a - v(vring))/(start_a - final_a)
-meas tran settled_a when error_a=1m cross=last from=1u to=2u
-meas tran high_a when share_a=0.2 cross=1 from=1u
-meas tran low_a when share_a=0.8 cross=1 from=1u
-let settle_32_16_ns = (settled_a - 1u)/1n
-let slew_32_16_mv_ns = 0.6*(start_a - final_a)/(low_a - high_a)*1e-6
-echo "settle_32_16_ns = $&settle_32_16_ns"
-echo "slew_32_16_mv_ns = $&slew_32_16_mv_ns"
-
-* 16 to 48, rising
-meas tran final_b find v(vring) at=3u
-let error_b = abs(v(vring) - final_b)
-meas tran settled_b when error_b=1m cross=last from=2u to=3u
-let settle_16_48_ns = (settled_b - 2u)/1n
-echo "settle_16_48_ns = $&settle_16_48_ns"
-
-* 48 to 40
-meas tran final_c find v(vring) at=4u
-let error_c = abs(v(vring) - final_c)
-let share_c = (final_b - v(vring))/(final_b - final_c)
-meas tran settled_c when error_c=1m cross=last from=3u to=4u
-meas tran high_c when share_c=0.2 cross=1 from=3u
-meas tran low_c when share_c=0.8 cross=1 from=3u
-let settle_48_40_ns = (settled_c - 3u)/1n
-let slew_48_40_mv_ns = 0.6*(final_b - final_c)/(low_c - high_c)*1e-6
-echo "settle_48_40_ns = $&settle_48_40_ns"
-echo "slew_48_40_mv_ns = $&slew_48_40_mv_ns"
-
-* 40 to 63, rising
-meas tran final_d find v(vring) at=5u
-let error_d = abs(v(vring) - final_d)
-meas tran settled_d when error_d=1m cross=last from=4u to=5u
-let settle_40_63_ns = (settled_d - 4u)/1n
-echo "settle_40_63_ns = $&settle_40_63_ns"
-
-* 63 to 0
-meas tran final_e find v(vring) at=7.5u
-let error_e = abs(v(vring) - final_e)
-let share_e = (final_d - v(vring))/(final_d - final_e)
-meas tran settled_e when error_e=1m cross=last from=5u to=7.5u
-meas tran high_e when share_e=0.2 cross=1 from=5u
-meas tran low_e when share_e=0.8 cross=1 from=5u
-let settle_63_0_ns = (settled_e - 5u)/1n
-let slew_63_0_mv_ns = 0.6*(final_d - final_e)/(low_e - high_e)*1e-6
-echo "settle_63_0_ns = $&settle_63_0_ns"
-echo "slew_63_0_mv_ns = $&slew_63_0_mv_ns"
+tran 1n 6.3u
+set worst = 0
+foreach start 0.7 1.4 2.8 3.5 4.9 5.6
+  if $start = 0.7
+    set label = own_up
+  end
+  if $start = 1.4
+    set label = own_down
+  end
+  if $start = 2.8
+    set label = bottom_up
+  end
+  if $start = 3.5
+    set label = bottom_down
+  end
+  if $start = 4.9
+    set label = top_up
+  end
+  if $start = 5.6
+    set label = top_down
+  end
+  let begin = $start*1e-6
+  let end = begin + 700n
+  let tail = end - 50n
+  meas tran final avg v(vring) from=$&tail to=$&end
+  let error = abs(v(vring) - final)
+  meas tran settled when error=1m cross=last from=$&begin to=$&end
+  let settle_ns = (settled - begin)/1n
+  echo "step_{$label}_ns = $&settle_ns"
+  if settle_ns > $worst
+    set worst = $&settle_ns
+  end
+end
+echo "step_ns = $worst"
+rusage time
 .endc
 .end

@@ -11,28 +11,31 @@ xamplifier tap ramp gate nbias pdb vdd vss reg_ota
 xstring    vsense tap vcode5 vcode4 vcode3 vcode2 vcode1 vcode0 pdb vdd vss reg_string
 
 * soft start
-* The amplifier sees vref through 60k and 0.6 pF, reset in power-down, so that
-* vring follows an RC ramp after wake-up. A step of the reference would pull
-* the pass gate to ground and overshoot vring by 15 % (ff, 85 C). The series
-* switches keep the reset from loading vref in power-down.
-xramp_switchn   vref pdb rampin vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-xramp_switchp   vref pd  rampin vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
-xramp_resistor  rampin ramp vss rppd w=1u l=233.3u m=1 b=0
-xramp_capacitor ramp vss cap_cmim w=20u l=20u m=1
+* The amplifier sees vref through a switch onto 4 pF, which is reset in
+* power-down, so vring follows the RC ramp of the reference's own source
+* resistance (10 kOhm, about 45 ns). No resistor is added, so nothing but
+* the switch stays in series with the reference after the ramp; the noise
+* at the input is kT/C of the 4 pF. The series switches keep the reset from
+* loading vref in power-down.
+xramp_switchn   vref pdb ramp vss sg13_lv_nmos w=4u l=0.13u ng=1 m=1
+xramp_switchp   vref pd  ramp vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+xramp_capacitor ramp vss cap_cmim w=51u l=51u m=1
 xramp_reset     ramp pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
 * pass device
-* 30u/0.15u: 0.44 mA at 0.13 V drop with the gate at 0.3 V (ss, 1.08 V, -20 C),
-* and a small gate for a high pole at the amplifier output
-xpass vring gate vdd vdd sg13_lv_pmos w=30u l=0.15u ng=6 m=1
+* 40u/0.15u for the ring and the 5 kOhm string (0.6 mA) at 0.15 V drop
+* (ss, 1.08 V, -20 C), and a small gate for a high pole at the amplifier
+* output
+xpass vring gate vdd vdd sg13_lv_pmos w=40u l=0.15u ng=8 m=1
 
 * gate network
-* 55k limits the amplifier gain above the zero at 0.84 MHz, which keeps the
-* pole of the pass gate well above the crossover. 3.46 pF keeps the full gain
-* below the zero. A larger capacitor slows the wake-up, because it starts
-* from vdd.
-xgate_resistor  gate zero vss rppd w=1u l=213.8u m=1 b=0
-xgate_capacitor zero vdd cap_cmim w=48u l=48u m=1
+* 30k limits the amplifier gain above the zero at 1.8 MHz, which keeps the
+* pole of the pass gate above the crossover. 2.9 pF keeps the tail of the
+* zero near 90 ns and lets the amplifier pull the gate down quickly from
+* vdd at wake-up. A lower resistance with a larger capacitor cuts the noise
+* but loses phase margin at the parked load.
+xgate_resistor  gate zero vss rppd w=1u l=116.5u m=1 b=0
+xgate_capacitor zero vdd cap_cmim w=44u l=44u m=1
 
 * ring supply decoupling
 * 32 x 7.35 pF = 235 pF, at least 212 pF at cap_bcs
