@@ -2,6 +2,7 @@
 * ring_freeze.sp    park, start, freeze and hold of the MGRO ring
 * ---------------------------------------------------------------------------
 .param vring_set = 0.84
+.param freeze_at = 8.33n
 
 * ---------------------------------------------------------------------------
 * Supplies
@@ -15,11 +16,13 @@ Cdecap   vring      0  200p
 * Control: two runs from park, each frozen at a different phase and held
 * ---------------------------------------------------------------------------
 * park     released 0.4 ns, asserted 19 ns, released 22 ns
-* en       1.0 to 8.33 ns, 23.0 to 28.71 ns
-* en and enb come from complementary sources with equal edges.
+* en       1.0 to freeze_at (8.33 ns), 23.0 to 28.71 ns
+* en and enb come from complementary sources with equal edges. The freeze
+* sweep moves freeze_at earlier by up to 0.35 ns; the hold values at 8.7 ns
+* stay after it.
 Vpark    park_src   0  pwl(0 {vdd} 0.4n {vdd} 0.43n 0 19n 0 19.03n {vdd} 22n {vdd} 22.03n 0)
-Ven      en_src     0  pwl(0 0 1n 0 1.03n {vdd} 8.33n {vdd} 8.36n 0 23n 0 23.03n {vdd} 28.71n {vdd} 28.74n 0)
-Venb     enb_src    0  pwl(0 {vdd} 1n {vdd} 1.03n 0 8.33n 0 8.36n {vdd} 23n {vdd} 23.03n 0 28.71n 0 28.74n {vdd})
+Ven      en_src     0  pwl(0 0 1n 0 1.03n {vdd} {freeze_at} {vdd} {freeze_at+30p} 0 23n 0 23.03n {vdd} 28.71n {vdd} 28.74n 0)
+Venb     enb_src    0  pwl(0 {vdd} 1n {vdd} 1.03n 0 {freeze_at} 0 {freeze_at+30p} {vdd} 23n {vdd} 23.03n 0 28.71n 0 28.74n {vdd})
 Xbpark   park       park_src   vdd 0 sg13g2_buf_1
 Xipark   parkb      park_src   vdd 0 sg13g2_inv_1
 Ren      en_src     en         500

@@ -55,10 +55,10 @@ Xhalf    h0 h0b outb h0b vdd vdd 0 sg13g2_dfrbp_1
 .control
 set num_threads=1
 save v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(vring) i(Vring) i(Vcore) i(Vls)
-tran 10p 40n
+tran 10p 8n
 
 * period over four cycles after start-up
-meas tran vring_avg avg v(vring) from=2n to=40n
+meas tran vring_avg avg v(vring) from=2n to=8n
 let th = vring_avg/2
 meas tran t_first when v(n0)=th rise=3
 meas tran t_last  when v(n0)=th rise=7
@@ -69,8 +69,10 @@ meas tran ils avg i(Vls) from=t_first to=t_last
 let ring_ua = icore*1e6
 let ls_ua = ils*1e6
 
-* the 18 node crossings of one period, from the rise of n0
-meas tran e0  when v(n0)=th rise=3
+* The 18 node crossings of the sixth period. In the third period after the
+* start the phase widths are still several ps from their final values, and
+* from the sixth period on they stay within 0.2 ps.
+meas tran e0  when v(n0)=th rise=6
 meas tran e1  when v(n1)=th fall=1 td=e0
 meas tran e2  when v(n2)=th rise=1 td=e0
 meas tran e3  when v(n3)=th fall=1 td=e0
@@ -88,7 +90,7 @@ meas tran e14 when v(n5)=th rise=1 td=e0
 meas tran e15 when v(n6)=th fall=1 td=e0
 meas tran e16 when v(n7)=th rise=1 td=e0
 meas tran e17 when v(n8)=th fall=1 td=e0
-meas tran e18 when v(n0)=th rise=4
+meas tran e18 when v(n0)=th rise=7
 
 let phase1  = (e1 - e0)*1e12
 let phase2  = (e2 - e1)*1e12

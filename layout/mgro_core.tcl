@@ -10,36 +10,63 @@
 # Total width w over nf fingers. The drivers are drawn in fingers where the
 # schematic has one wide device; LVS merges them back.
 
-array set size {
-    MPI1     {1.50  0.13 2}    MNI1     {0.52  0.20 2}
-    MPI3     {2.10  0.13 2}    MNI3     {0.73  0.20 2}
-    MPI5     {2.70  0.13 2}    MNI5     {0.94  0.20 2}
-    MPE      {4.70  0.13 2}    MNE      {1.40  0.13 2}
-    MPRST    {0.30  0.13 1}    MNRST    {0.15  0.13 1}
-    MPPARK   {0.30  0.13 1}    MNPARK   {0.15  0.13 1}
+proc device {name w l nf} { set ::size($name) [list $w $l $nf] }
 
-    MPT      {0.45  0.13 1}    MNT      {0.45  0.13 1}
-    MPS      {0.45  0.13 1}    MNS      {1.30  0.13 1}
+# stage: input pairs 1.7 times the first sizing, which reached 54 ps at
+# slow_cold and 0.93 V against 24 fF of drawn wiring a node; weights
+# 1 : 1.4 : 1.8 kept, since other weights lost the fundamental mode
+device MPI1     2.55  0.13 1   ;# in1, lightest path, trims the edge
+device MNI1     0.88  0.20 1   ;# rise and fall phases near equal
+device MPI3     3.57  0.13 1   ;# in3, middle path
+device MNI3     1.24  0.20 1
+device MPI5     4.59  0.13 1   ;# in5, heaviest path, sets the speed at slow_cold
+device MNI5     1.60  0.20 1
+device MPE      8.00  0.13 2   ;# enable in series with the inputs, 1.7 times as they are
+device MNE      2.38  0.13 2
+device MPRST    0.30  0.13 1   ;# reset of pull_up and pull_down, minimum
+device MNRST    0.15  0.13 1
+device MPPARK   0.30  0.13 1   ;# park, minimum, parks in well under 2 ns
+device MNPARK   0.15  0.13 1
 
-    MPEN1    {2.00  0.13 1}    MNEN1    {1.00  0.13 1}
-    MPEN2    {3.90  0.20 2}    MNEN2    {3.00  0.13 2}
-    MPENB1   {4.00  0.13 2}    MNENB1   {2.25  0.13 2}
-    MPENB2   {16.00 0.13 8}    MNENB2   {8.00  0.13 8}
-    MPPARK1  {0.30  0.13 1}    MNPARK1  {0.15  0.13 1}
-    MPPARK2  {0.60  0.13 1}    MNPARK2  {0.30  0.13 1}
-    MPPARKB1 {0.30  0.13 1}    MNPARKB1 {0.15  0.13 1}
-    MPPARKB2 {0.60  0.13 1}    MNPARKB2 {0.30  0.13 1}
+# node taps, unchanged: about 3 percent of the node load
+device MPT      0.45  0.13 1
+device MNT      0.45  0.13 1
+device MPS      0.45  0.13 1
+device MNS      1.30  0.13 1
 
-    MPTP     {2.00  0.13 1}    MNTK     {0.30  0.13 1}
-    MPTB     {0.40  0.13 1}    MNTB     {0.80  0.13 1}
-    MPTD     {1.60  0.13 1}    MNTD     {0.80  0.13 1}
-}
+# en and enb drivers 1.7 times the first sizing, as their load is
+device MPEN1    3.40  0.13 2   ;# about FO3 into the second stage
+device MNEN1    1.70  0.13 2
+device MPEN2    6.64  0.20 4   ;# long L, slow en_ring rise
+device MNEN2    5.10  0.13 4   ;# fast en_ring fall, freeze edge
+device MPENB1   6.80  0.13 4   ;# about FO3 into the second stage
+device MNENB1   3.84  0.13 4
+device MPENB2   27.24 0.13 12  ;# nine enable gates, freeze edge meets en_ring
+device MNENB2   13.56 0.13 12  ;# fast enb_ring fall, PMOS enable leads at start
 
-# Stages from left to right. Stage k sits at 2k mod 9, so every node finds its
-# three loads at the same offsets (+1, +2, -3 places, counted round the ring).
-# The node tracks run the whole row and every stub spans the whole bus, so all
-# nine nodes carry the same wire whatever their place.
-set order {0 5 1 6 2 7 3 8 4}
+# park drivers, minimum
+device MPPARK1  0.30  0.13 1
+device MNPARK1  0.15  0.13 1
+device MPPARK2  0.60  0.13 1
+device MNPARK2  0.30  0.13 1
+device MPPARKB1 0.30  0.13 1
+device MNPARKB1 0.15  0.13 1
+device MPPARKB2 0.60  0.13 1
+device MNPARKB2 0.30  0.13 1
+
+# level shift and tap driver of n0
+device MPTP     2.00  0.13 1
+device MNTK     0.30  0.13 1
+device MPTB     0.40  0.13 1
+device MNTB     0.80  0.13 1
+device MPTD     1.60  0.13 1
+device MNTD     0.80  0.13 1
+
+# Stages from left to right. Stage k sits at place 4k mod 9, so every node
+# finds its three loads at the same offsets (+2, +3, +4 places, counted round
+# the ring).
+set order {0 7 5 3 1 8 6 4 2}
+set spread 4
 
 # ---------------------------------------------------------------------------
 # Grid
@@ -51,18 +78,39 @@ set order {0 5 1 6 2 7 3 8 4}
 
 set pitch        0.64
 set column_space 0.30
-set stage_pitch  8.20
+set stage_pitch  5.10
 
-# stage rows (y), the vring rail at 0; the rows fit MPE and MNE
-set p_top     2.95
-set p_bottom  [expr {$p_top - [lindex $size(MPE) 0] / [lindex $size(MPE) 2]}]
-set n_bottom  6.85
-set n_top     [expr {$n_bottom + [lindex $size(MNE) 0] / [lindex $size(MNE) 2]}]
-set vss_rail  [expr {$n_top + 0.60}]
+# stage rows (y), the vring rail at 0; each row fits its tallest finger
+proc tallest {names} {
+    set height 0
+    foreach name $names {
+        set height [expr {max($height, [lindex $::size($name) 0] / [lindex $::size($name) 2])}]
+    }
+    return $height
+}
+set p_bottom  0.60
+set p_top     [expr {$p_bottom + [tallest {MPI1 MPI3 MPI5 MPE MPRST MPPARK}]}]
 
-# control tracks in the stage gap (metal3) and the input landing
-array set track {vdd 3.30 parkb 3.80 enb 4.30 en 5.50 park 6.00 vss 6.50}
-set land 4.90
+# Gap between the P and N rows: the control tracks of the P gates (metal2),
+# the node bus, then the control tracks of the N gates (metal2).
+set bus_pitch  0.55
+set bus_bottom [expr {$p_top + 1.95}]
+set bus_top    [expr {$bus_bottom + 8 * $bus_pitch}]
+array set track [list \
+    vdd   [expr {$p_top + 0.40}] \
+    parkb [expr {$p_top + 0.90}] \
+    enb   [expr {$p_top + 1.40}] \
+    en    [expr {$bus_top + 0.55}] \
+    park  [expr {$bus_top + 1.05}] \
+    vss   [expr {$bus_top + 1.55}]]
+
+# park gate contacts, each halfway between the two tracks it may join
+set park_high_y [expr {($track(vdd) + $track(parkb)) / 2}]
+set park_low_y  [expr {($track(park) + $track(vss)) / 2}]
+
+set n_bottom  [expr {$track(vss) + 0.40}]
+set n_top     [expr {$n_bottom + [tallest {MNI1 MNI3 MNI5 MNE MNRST MNPARK}]}]
+set vss_rail  [expr {$n_top + 0.85}]
 
 # tap rows under the vring rail
 set tap_p_top    -0.60
@@ -73,19 +121,26 @@ set load_gate    -4.40
 set load_p_top   -4.80
 set tap_vdd_rail -5.85
 
-# driver rows
-set drive_vss_rail 0.60
-set drive_n_top    3.15
-set drive_gate     3.70
-set drive_p_bottom 4.25
-set drive_vdd_rail 6.85
+# driver rows, with the gate line above the enb track, where the driver
+# joins park_ring to the limit pair on metal2
+set drive_gate     [expr {$track(enb) + 0.80}]
+set drive_n_top    [expr {$drive_gate - 0.55}]
+set drive_vss_rail [expr {$drive_n_top - 2.55}]
+set drive_p_bottom [expr {$drive_gate + 0.55}]
+set drive_vdd_rail [expr {$drive_p_bottom + 2.90}]
 
-# node bus (metal5): n0 at bus_bottom, then one track every bus_pitch, with a
-# vss shield line between every two tracks and beyond each end. Without the
-# shields n0 and n8 would lack the switching neighbour on one side that the
-# other nodes have, and their phases would differ.
-set bus_pitch  2.00
-set bus_bottom [expr {8.60 + $bus_pitch / 2}]
+# Node bus in the stage gap: nine lanes, every node in one lane for the
+# length of one place. Node j runs in lane (4j - place) mod 9, so at every
+# place its own stage finds out in lane 0 and in1, in3 and in5 in lanes 5, 6
+# and 7, and lands them there without a stub; every node passes each lane
+# once. The lanes of even places are on metal5 and those of odd places on
+# metal3, so that at every change of place a node steps one lane down on a
+# metal4 jog while the node from lane 0 climbs to lane 8 across the bus.
+# Neighbouring lanes hold nodes two phases apart, which switch the same way;
+# the node before and the node after each node lie beside it for the same
+# length, so their pulls cancel.
+set jog_start  4.00
+set jog_pitch  0.50
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
@@ -119,10 +174,21 @@ proc stack {from to x y} {
     }
 }
 
-# metal1 to a metal3 track at (x, y); the track itself covers via2
+# metal1 to a metal2 track at (x, y)
 proc trackvia {x y} {
-    via 1 $x $y
-    via 2 $x $y {0.30 0.48} {0.48 0.26}
+    via 1 $x $y {0.30 0.36} {0.48 0.26}
+}
+
+# node landing: via stack from metal1 to metal5 with small pads, so that the
+# lanes beside it keep their spacing
+proc lanestack {x y} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    for {set level 1} {$level <= 4} {incr level} {
+        foreach metal [lrange $metals [expr {$level - 1}] $level] {
+            rect $metal [expr {$x - 0.24}] [expr {$y - 0.15}] [expr {$x + 0.24}] [expr {$y + 0.15}]
+        }
+        rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
 }
 
 # poly contact centred at (x, y) with poly and metal1 pads
@@ -214,93 +280,114 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# node bus: lane height, lane metal of a place, x of the jog that leaves a
+# lane after a place and of the one that enters it
+proc lane_y {lane} { return [expr {$::bus_bottom + $::bus_pitch * $lane}] }
+proc lane_layer {position} { return [expr {$position % 2 == 0 ? "metal5" : "metal3"}] }
+
+proc jog_x {position lane} {
+    set column [expr {$lane == 0 ? 2 : ($lane % 2 == 1 ? 0 : 1)}]
+    return [expr {$position * $::stage_pitch + $::jog_start + $column * $::jog_pitch}]
+}
+
+proc arrival_x {position lane} {
+    return [jog_x $position [expr {($lane + 1) % 9}]]
+}
+
+# metal4 of a jog to the lane at x
+proc lane_via {x lane position} {
+    if {[lane_layer $position] eq "metal5"} {
+        via 4 $x [lane_y $lane] {0.26 0.30} {0.30 0.26}
+    } else {
+        via 3 $x [lane_y $lane] {0.30 0.26} {0.26 0.30}
+    }
+}
+
 # ---------------------------------------------------------------------------
 # mgro_stage
 # ---------------------------------------------------------------------------
-# Columns from the left: the input pairs (A, B, C), the reset pair (E), the
-# enable pair (D) and the park pair (F). A, B, C and E share their source
-# columns. Both gates of F end on metal2 pads at the park and parkb tracks,
-# and the core takes each to the track that the stage parity needs.
+# One diffusion strip a row. Fingers from the left: the park pair (F), the
+# input pairs (A, B, C), the enable pair (D, two fingers) and the reset pair
+# (E). Neighbours share their contact column, which carries in turn out,
+# vring, pull_up, vring, pull_up, out, pull_up and vring (vss in the N row).
+# The inputs have one finger each and take their gate contact on the gate
+# line, on the lane of their node.
 
-set column(A) 0.0
-set column(B) [expr {$column(A) + [device_width [fingers MPI1]] - 0.30}]
-set column(C) [expr {$column(B) + [device_width [fingers MPI3]] - 0.30}]
-set column(E) [expr {$column(C) + [device_width [fingers MPI5]] - 0.30}]
-set column(D) [expr {$column(E) + [device_width [fingers MPRST]] + $column_space}]
-set column(F) [expr {$column(D) + [device_width [fingers MPE]] + $column_space}]
-set out_x     [contact_x $column(D) 1]
+array set slot {F 0 A 1 B 2 C 3 D 4 E 6}
+foreach name [array names slot] {
+    set column($name) [expr {$pitch * $slot($name)}]
+}
+set stage_width [device_width 7]
+set out_x       [contact_x 0 5]
+
+# gate line of a one-finger device from its row to y, contact at y
+proc gateline {x0 l y_edge y} {
+    set gx [gate_x $x0 0]
+    rect poly [expr {$gx - $l / 2}] [expr {min($y, $y_edge)}] [expr {$gx + $l / 2}] [expr {max($y, $y_edge)}]
+    polycontact $gx $y
+}
 
 proc stage {} {
-    global column size p_top p_bottom n_bottom n_top vss_rail track land out_x
+    global column size p_top p_bottom n_bottom n_top vss_rail track out_x spread park_high_y park_low_y
     load mgro_stage
     box values 0 0 0 0
 
-    # input pairs, gates shared through the gap
-    foreach {col p n} {A MPI1 MNI1 B MPI3 MNI3 C MPI5 MNI5} {
-        set x0 $column($col)
-        mos $p $x0 $p_top top
-        mos $n $x0 $n_bottom bottom
-        gatebar $x0 [fingers $p] [length $p] $p_top $land 1
-        gatebar $x0 [fingers $n] [length $n] $n_bottom $land 1
-        stack 1 4 [contact_x $x0 1] $land
-        foreach j {0 2} {
-            strap $x0 $j $p_top 0.0
-            strap $x0 $j $n_bottom $vss_rail
-        }
+    foreach {col p n} {F MPPARK MNPARK A MPI1 MNI1 B MPI3 MNI3 C MPI5 MNI5 D MPE MNE E MPRST MNRST} {
+        mos $p $column($col) $p_top top
+        mos $n $column($col) $n_bottom bottom
     }
 
-    # reset pair
-    set x0 $column(E)
-    mos MPRST $x0 $p_top top
-    mos MNRST $x0 $n_bottom bottom
-    gatebar $x0 1 [length MPRST] $p_top $track(parkb) 1
-    gatebar $x0 1 [length MNRST] $n_bottom $track(park) 1
-    trackvia [contact_x $x0 1] $track(parkb)
-    trackvia [contact_x $x0 1] $track(park)
-    strap $x0 0 $p_top 0.0
-    strap $x0 0 $n_bottom $vss_rail
+    # input gates, landed on the lane that holds their node at this place
+    foreach {col p n} {A MPI1 MNI1 B MPI3 MNI3 C MPI5 MNI5} back {1 3 5} {
+        set land [lane_y [expr {(-$spread * $back) % 9}]]
+        gateline $column($col) [length $p] $p_top $land
+        gateline $column($col) [length $n] $n_bottom $land
+        lanestack [gate_x $column($col) 0] $land
+    }
 
-    # enable pair, out on the centre column
-    set x0 $column(D)
-    mos MPE $x0 $p_top top
-    mos MNE $x0 $n_bottom bottom
-    gatebar $x0 [fingers MPE] [length MPE] $p_top $track(enb)
-    gatebar $x0 [fingers MNE] [length MNE] $n_bottom $track(en)
-    trackvia [contact_x $x0 0] $track(enb)
-    trackvia [contact_x $x0 0] $track(en)
-    strap $x0 1 $p_bottom $n_top 0.15
+    # park gates, each halfway between the two tracks that the core may join
+    gateline $column(F) [length MPPARK] $p_top $park_high_y
+    gateline $column(F) [length MNPARK] $n_bottom $park_low_y
 
-    # park pair, out on the right column
-    set x0 $column(F)
-    mos MPPARK $x0 $p_top top
-    mos MNPARK $x0 $n_bottom bottom
-    gatebar $x0 1 [length MPPARK] $p_top $track(parkb)
-    gatebar $x0 1 [length MNPARK] $n_bottom $track(park)
-    via 1 [contact_x $x0 0] $track(parkb)
-    via 1 [contact_x $x0 0] $track(park)
-    strap $x0 0 $p_top 0.0
-    strap $x0 0 $n_bottom $vss_rail
-    strap $x0 1 $p_bottom [expr {$n_bottom + max(0.30, [finger MNPARK])}] 0.15
+    # enable and reset gates to their tracks
+    gatebar $column(D) 2 [length MPE] $p_top $track(enb) 2
+    gatebar $column(D) 2 [length MNE] $n_bottom $track(en) 2
+    trackvia [contact_x $column(D) 2] $track(enb)
+    trackvia [contact_x $column(D) 2] $track(en)
+    gatebar $column(E) 1 [length MPRST] $p_top $track(parkb) 1
+    gatebar $column(E) 1 [length MNRST] $n_bottom $track(park) 1
+    trackvia [contact_x $column(E) 1] $track(parkb)
+    trackvia [contact_x $column(E) 1] $track(park)
+
+    # sources to the rails
+    foreach j {1 3 7} {
+        strap 0 $j $p_top 0.0
+        strap 0 $j $n_bottom $vss_rail
+    }
 
     # pull_up and pull_down straps (metal2) over the drains
     set y_up [expr {$p_top - 0.15}]
     set y_down [expr {$n_bottom + 0.15}]
-    rect metal2 [expr {[contact_x $column(A) 1] - 0.15}] [expr {$y_up - 0.15}] \
-        [expr {[contact_x $column(D) 2] + 0.15}] [expr {$y_up + 0.15}]
-    rect metal2 [expr {[contact_x $column(A) 1] - 0.15}] [expr {$y_down - 0.15}] \
-        [expr {[contact_x $column(D) 2] + 0.15}] [expr {$y_down + 0.15}]
-    foreach {col j} {A 1 B 1 C 1 E 1 D 0 D 2} {
-        via 1 [contact_x $column($col) $j] $y_up {0.30 0.30} {0.30 0.30}
-        via 1 [contact_x $column($col) $j] $y_down {0.30 0.30} {0.30 0.30}
+    foreach y [list $y_up $y_down] {
+        rect metal2 [expr {[contact_x 0 2] - 0.15}] [expr {$y - 0.15}] [expr {[contact_x 0 6] + 0.15}] [expr {$y + 0.15}]
+        foreach j {2 4 6} {
+            via 1 [contact_x 0 $j] $y {0.30 0.30} {0.30 0.30}
+        }
     }
 
-    # out strap (metal2) low in the P row to the park pair and the tap
+    # out: the enable drain runs through the gap, and a metal2 strap in the
+    # P row and one above the N row join the park drain to it
     set y_out [expr {$p_bottom + 0.15}]
-    rect metal2 [expr {[contact_x $column(D) 1] - 0.15}] [expr {$y_out - 0.15}] \
-        [expr {[contact_x $column(F) 1] + 0.15}] [expr {$y_out + 0.15}]
-    via 1 [contact_x $column(D) 1] $y_out {0.30 0.30} {0.30 0.30}
-    via 1 [contact_x $column(F) 1] $y_out {0.30 0.30} {0.30 0.30}
-    stack 1 4 $out_x $land
+    set y_nout [expr {$n_top + 0.25}]
+    strap 0 5 [expr {$y_out - 0.15}] [expr {$y_nout + 0.15}] 0.15
+    strap 0 0 [expr {$y_out - 0.15}] $p_top 0.15
+    strap 0 0 $n_bottom [expr {$y_nout + 0.15}] 0.15
+    foreach y [list $y_out $y_nout] {
+        rect metal2 [expr {[contact_x 0 0] - 0.15}] [expr {$y - 0.15}] [expr {[contact_x 0 5] + 0.15}] [expr {$y + 0.15}]
+        via 1 [contact_x 0 0] $y {0.30 0.30} {0.30 0.30}
+        via 1 [contact_x 0 5] $y {0.30 0.30} {0.30 0.30}
+    }
+    lanestack $out_x [lane_y 0]
 }
 
 # ---------------------------------------------------------------------------
@@ -365,21 +452,20 @@ proc tap {name shift} {
 # ---------------------------------------------------------------------------
 
 proc core {} {
-    global order column size out_x stage_pitch track land bus_bottom bus_pitch
+    global order column size out_x stage_pitch stage_width track bus_bottom bus_pitch spread park_high_y park_low_y
     global p_top p_bottom n_bottom vss_rail
     global tap_gate tap_n_top tap_vss_rail load_gate load_p_top tap_vdd_rail
     global drive_vss_rail drive_n_top drive_gate drive_p_bottom drive_vdd_rail
     load mgro_core
     box values 0 0 0 0
 
-    set right [expr {([llength $order] - 1) * $stage_pitch + $column(F) + [device_width [fingers MPPARK]]}]
-    set tap_x [expr {$column(D) + 0.64}]
-    set stub_top [expr {$bus_bottom + 8 * $bus_pitch + 0.24}]
-    set bus_top [expr {$bus_bottom + 8.5 * $bus_pitch + 0.24}]
-    set vss_x [expr {$right + 0.90}]
-    set vdd_x [expr {$right + 1.70}]
+    set right [expr {([llength $order] - 1) * $stage_pitch + $stage_width}]
+    set tap_x [expr {$out_x - 0.15}]
+    set ports_end [expr {[jog_x 8 0] + 0.75}]
+    set vss_x [expr {max($right + 0.90, $ports_end + 0.50)}]
+    set vdd_x [expr {$vss_x + 0.80}]
 
-    # ring stages, taps and node stubs
+    # ring stages and taps
     foreach position {0 1 2 3 4 5 6 7 8} k $order {
         set x [expr {$position * $stage_pitch}]
         box values $x 0 $x 0
@@ -390,31 +476,19 @@ proc core {} {
         getcell $cell child 0 0
         identify XT$k
 
-        # stage parity: park_low and park_highb
-        set fx [contact_x [expr {$x + $column(F)}] 0]
-        if {$k % 2 == 0} {
-            via 2 $fx $track(park) {0.30 0.48} {0.48 0.26}
-            rect metal2 [expr {$fx - 0.15}] $track(vdd) [expr {$fx + 0.15}] $track(parkb)
-            via 2 $fx $track(vdd) {0.30 0.48} {0.48 0.26}
-        } else {
-            via 2 $fx $track(parkb) {0.30 0.48} {0.48 0.26}
-            rect metal2 [expr {$fx - 0.15}] $track(park) [expr {$fx + 0.15}] $track(vss)
-            via 2 $fx $track(vss) {0.30 0.48} {0.48 0.26}
+        # stage parity: park_highb to vdd or parkb, park_low to park or vss
+        set fx [gate_x [expr {$x + $column(F)}] 0]
+        set high [expr {$k % 2 == 0 ? $track(vdd) : $track(parkb)}]
+        set low [expr {$k % 2 == 0 ? $track(park) : $track(vss)}]
+        foreach {y1 y2} [list $park_high_y $high $park_low_y $low] {
+            rect metal1 [expr {$fx - 0.15}] [expr {min($y1, $y2) - 0.18}] [expr {$fx + 0.15}] [expr {max($y1, $y2) + 0.18}]
+            trackvia $fx $y2
         }
 
         # node drop from the out strap to the tap gate
-        set drop [expr {$x + [contact_x $column(D) 1]}]
+        set drop [expr {$x + $out_x}]
         rect metal2 [expr {$drop - 0.15}] $tap_gate [expr {$drop + 0.15}] [expr {$p_bottom + 0.30}]
 
-        # stubs: out and the three inputs, every one up to the top of the bus
-        set stubs [list [expr {$x + $out_x}] $k]
-        foreach col {A B C} back {1 3 5} {
-            lappend stubs [contact_x [expr {$x + $column($col)}] 1] [expr {($k - $back + 9) % 9}]
-        }
-        foreach {sx node} $stubs {
-            rect metal4 [expr {$sx - 0.10}] [expr {$land - 0.24}] [expr {$sx + 0.10}] $stub_top
-            via 4 $sx [expr {$bus_bottom + $bus_pitch * $node}] {0.30 0.48} {0.48 0.26}
-        }
     }
 
     # vring well, rail and ties
@@ -440,28 +514,38 @@ proc core {} {
     rect nsc 0.07 [expr {$tap_vdd_rail - 0.08}] [expr {$right - 0.07}] [expr {$tap_vdd_rail + 0.08}]
 
     # supply straps at the right end
-    rect metal2 [expr {$vss_x - 0.15}] $tap_vss_rail [expr {$vss_x + 0.15}] $vss_rail
-    via 1 $vss_x $tap_vss_rail
-    via 1 $vss_x $vss_rail
-    via 2 $vss_x $track(vss) {0.30 0.48} {0.48 0.26}
-    stack 2 4 $vss_x $vss_rail
-    rect metal4 [expr {$vss_x - 0.15}] $vss_rail [expr {$vss_x + 0.15}] $bus_top
+    rect metal3 [expr {$vss_x - 0.15}] $tap_vss_rail [expr {$vss_x + 0.15}] $vss_rail
+    stack 1 3 $vss_x $tap_vss_rail
+    stack 1 3 $vss_x $vss_rail
+    via 2 $vss_x $track(vss) {0.48 0.26} {0.30 0.48}
     rect metal2 [expr {$vdd_x - 0.15}] $tap_vdd_rail [expr {$vdd_x + 0.15}] $track(vdd)
     via 1 $vdd_x $tap_vdd_rail
-    via 2 $vdd_x $track(vdd) {0.30 0.48} {0.48 0.26}
+    via 1 $vdd_x $track(vdd) {0.30 0.48} {0.30 0.48}
 
-    # node bus with shields
-    set bus_left -0.50
-    set bus_right [expr {$vdd_x + 0.30}]
-    for {set i 0} {$i <= 9} {incr i} {
-        set y [expr {$bus_bottom + ($i - 0.5) * $bus_pitch}]
-        rect metal5 $bus_left [expr {$y - 0.10}] $bus_right [expr {$y + 0.10}]
-        via 4 $vss_x $y {0.30 0.48} {0.48 0.26}
-    }
-    for {set k 0} {$k < 9} {incr k} {
-        set y [expr {$bus_bottom + $bus_pitch * $k}]
-        rect metal5 $bus_left [expr {$y - 0.10}] $bus_right [expr {$y + 0.10}]
-        pin n$k metal5 [expr {$bus_right - 0.30}] [expr {$y - 0.10}] $bus_right [expr {$y + 0.10}]
+    # node bus: lanes, then the jogs after every place; the jogs after the
+    # last place give every node the same set of jogs, and the ports sit on
+    # the lanes beyond them
+    for {set position 0} {$position <= 9} {incr position} {
+        set layer [lane_layer $position]
+        for {set lane 0} {$lane < 9} {incr lane} {
+            set x1 [arrival_x [expr {$position - 1}] $lane]
+            set x2 [expr {$position < 9 ? [jog_x $position $lane] : $x1 + 0.60}]
+            set y [lane_y $lane]
+            rect $layer [expr {$x1 - 0.15}] [expr {$y - 0.10}] [expr {$x2 + 0.15}] [expr {$y + 0.10}]
+            if {$position == 9} {
+                set node [expr {(7 * $lane) % 9}]
+                pin n$node $layer [expr {$x2 - 0.30}] [expr {$y - 0.10}] [expr {$x2 + 0.15}] [expr {$y + 0.10}]
+            }
+        }
+        if {$position == 9} { break }
+        for {set lane 0} {$lane < 9} {incr lane} {
+            set jx [jog_x $position $lane]
+            set y1 [lane_y $lane]
+            set y2 [lane_y [expr {($lane + 8) % 9}]]
+            rect metal4 [expr {$jx - 0.10}] [expr {min($y1, $y2) - 0.15}] [expr {$jx + 0.10}] [expr {max($y1, $y2) + 0.15}]
+            lane_via $jx $lane $position
+            lane_via $jx [expr {($lane + 8) % 9}] [expr {$position + 1}]
+        }
     }
 
     drivers $right
@@ -469,7 +553,7 @@ proc core {} {
     # control tracks
     foreach name {vdd parkb enb en park vss} {
         set end [expr {$name eq "vdd" ? $vdd_x + 0.30 : ($name eq "vss" ? $vss_x + 0.30 : $right)}]
-        rect metal3 $::drive_left [expr {$track($name) - 0.13}] $end [expr {$track($name) + 0.13}]
+        rect metal2 $::drive_left [expr {$track($name) - 0.13}] $end [expr {$track($name) + 0.13}]
     }
 
     pin vring metal1 -0.50 -0.20 0.0 0.20
@@ -538,34 +622,45 @@ proc drivers {right} {
             [expr {$drive_gate + 0.15}]
     }
 
-    # outputs to the control tracks
+    # outputs to the control tracks, on metal1 down to the P gate tracks and
+    # on metal3 over the vdd rail up to the N gate tracks
     foreach {name net} {park2 park parkb2 parkb en2 en enb2 enb} {
         set drain [contact_x $place($name) 1]
-        rect metal1 [expr {$drain - 0.15}] [expr {min($track($net), $drive_gate) - 0.24}] [expr {$drain + 0.15}] \
-            [expr {max($track($net), $drive_gate) + 0.24}]
-        trackvia $drain $track($net)
+        if {$track($net) < $drive_gate} {
+            rect metal1 [expr {$drain - 0.15}] [expr {$track($net) - 0.24}] [expr {$drain + 0.15}] \
+                [expr {$drive_gate + 0.24}]
+            trackvia $drain $track($net)
+        } else {
+            stack 1 3 $drain $drive_gate
+            rect metal3 [expr {$drain - 0.15}] $drive_gate [expr {$drain + 0.15}] $track($net)
+            via 2 $drain $track($net) {0.48 0.26} {0.30 0.48}
+        }
     }
 
-    # enb2 drains in parallel
-    set y_join 5.00
-    set nf [fingers MPENB2]
-    rect metal2 [expr {[contact_x $place(enb2) 1] - 0.15}] [expr {$y_join - 0.15}] \
-        [expr {[contact_x $place(enb2) [expr {$nf - 1}]] + 0.15}] [expr {$y_join + 0.15}]
-    for {set j 1} {$j < $nf} {incr j 2} {
-        via 1 [contact_x $place(enb2) $j] $y_join {0.30 0.30} {0.30 0.30}
+    # drains in parallel where a column has more than two fingers
+    set y_join [expr {$drive_p_bottom + 1.00}]
+    foreach {name p n gate} $drive_columns {
+        set nf [fingers $p]
+        if {$nf <= 2} { continue }
+        rect metal2 [expr {[contact_x $place($name) 1] - 0.15}] [expr {$y_join - 0.15}] \
+            [expr {[contact_x $place($name) [expr {$nf - 1}]] + 0.15}] [expr {$y_join + 0.15}]
+        for {set j 1} {$j < $nf} {incr j 2} {
+            via 1 [contact_x $place($name) $j] $y_join {0.30 0.30} {0.30 0.30}
+        }
     }
 
     # park_ring into the limit pair
     set gx [contact_x $place(limit) 0]
     via 1 $gx $drive_gate
-    rect metal2 [expr {$gx - 0.15}] $drive_gate [expr {$gx + 0.15}] $track(park)
-    via 2 $gx $track(park) {0.30 0.48} {0.48 0.26}
+    via 2 $gx $drive_gate
+    rect metal3 [expr {$gx - 0.15}] $drive_gate [expr {$gx + 0.15}] $track(park)
+    via 2 $gx $track(park) {0.48 0.26} {0.30 0.48}
 
     # tap_limit and tap_side to the level shift under stage 0
-    set tap_x [expr {$::column(D) + 0.64}]
+    set tap_x [expr {$::out_x - 0.15}]
     set load_x [expr {$tap_x + [device_width [fingers MPT]] + $::column_space}]
     set limit_drain [contact_x $place(limit) 1]
-    set limit_y 4.90
+    set limit_y [expr {$drive_p_bottom + 1.00}]
     set limit_x -1.90
     set limit_end [contact_x $load_x 0]
     set limit_low [expr {$load_p_top - 0.22}]
@@ -578,7 +673,7 @@ proc drivers {right} {
     via 2 $limit_end $limit_low
 
     set side_drain [contact_x $place(limit) 1]
-    set side_y 2.40
+    set side_y [expr {$track(vdd) - 0.65}]
     set side_x -1.20
     set side_end [contact_x $load_x 1]
     set side_low [expr {$tap_n_top - 0.40}]
@@ -605,11 +700,12 @@ proc drivers {right} {
     set vss_x [expr {$left + 0.30}]
     set vdd_x [expr {$left + 0.90}]
     via 1 $vss_x $drive_vss_rail
-    rect metal2 [expr {$vss_x - 0.15}] $drive_vss_rail [expr {$vss_x + 0.15}] $track(vss)
-    via 2 $vss_x $track(vss) {0.30 0.48} {0.48 0.26}
-    via 1 $vdd_x $drive_vdd_rail
-    rect metal2 [expr {$vdd_x - 0.15}] $track(vdd) [expr {$vdd_x + 0.15}] $drive_vdd_rail
-    via 2 $vdd_x $track(vdd) {0.30 0.48} {0.48 0.26}
+    stack 1 3 $vss_x $drive_vss_rail
+    rect metal3 [expr {$vss_x - 0.15}] $drive_vss_rail [expr {$vss_x + 0.15}] $track(vss)
+    via 2 $vss_x $track(vss) {0.48 0.26} {0.30 0.48}
+    stack 1 3 $vdd_x $drive_vdd_rail
+    rect metal3 [expr {$vdd_x - 0.15}] $track(vdd) [expr {$vdd_x + 0.15}] $drive_vdd_rail
+    via 2 $vdd_x $track(vdd) {0.48 0.26} {0.30 0.48}
 
     # ports
     foreach {name net} {park1 park parkb1 parkb en1 en enb1 enb} {

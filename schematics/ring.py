@@ -20,11 +20,12 @@ L_MIN = 0.13
 # mgro_stage
 # ---------------------------------------------------------------------------
 
-# input pairs: tap, PMOS width, NMOS width (um), reason
+# input pairs: tap, PMOS width, NMOS width (um), reason; 1.7 times the first
+# sizing, which reached 54 ps at slow_cold and 0.93 V on the drawn wiring
 INPUTS = [
-    ("in1", 1.5, 0.52, "lightest path, it switches last and only trims the edge"),
-    ("in3", 2.1, 0.73, "middle path"),
-    ("in5", 2.7, 0.94, "heaviest path, the earliest input sets the speed at slow_cold"),
+    ("in1", 2.55, 0.88, "lightest path, it switches last and only trims the edge"),
+    ("in3", 3.57, 1.24, "middle path"),
+    ("in5", 4.59, 1.6, "heaviest path, the earliest input sets the speed at slow_cold"),
 ]
 INPUT_NMOS_L = 0.2
 
@@ -37,18 +38,18 @@ def stage(folder):
                         ("out", "out"), ("inout", "vring"), ("inout", "vss")])
 
     sheet.text(-400, -760, "input pairs, one per tap, sharing one enable pair next to out")
-    sheet.text(-400, -730, "Weights 1 : 1.4 : 1.8 toward the earliest tap reach 50 ps at slow_cold near 0.90 V.")
+    sheet.text(-400, -730, "Weights 1 : 1.4 : 1.8 toward the earliest tap, 1.7 times the first sizing for the drawn wiring.")
     sheet.text(-400, -700, "NMOS inputs are 0.2 um long, where they carry more current than at 0.13 um and match better.")
     for index, (tap, pmos_w, nmos_w, reason) in enumerate(INPUTS):
         x = -400 + 400 * index
         sheet.mos("p", f"MPI{tap[-1]}", x, -500, d="pull_up", g=tap, s="vring", b="vring",
-                  w=pmos_w, l=L_MIN, ng=2, note=reason)
+                  w=pmos_w, l=L_MIN, note=reason)
         sheet.mos("n", f"MNI{tap[-1]}", x, 100, d="pull_down", g=tap, s="vss", b="vss",
-                  w=nmos_w, l=INPUT_NMOS_L, ng=2, note="rise and fall phases equal at tt")
-    sheet.mos("p", "MPE", 800, -300, d="out", g="enb", s="pull_up", b="vring", w=4.7, l=L_MIN, ng=2,
-              note="gate swing only vring, so wide; two fingers halve the drain on out")
-    sheet.mos("n", "MNE", 800, -100, d="out", g="en", s="pull_down", b="vss", w=1.4, l=L_MIN, ng=2,
-              note="gate at vdd, narrow, sets the fall against the rise")
+                  w=nmos_w, l=INPUT_NMOS_L, note="rise and fall phases equal at tt")
+    sheet.mos("p", "MPE", 800, -300, d="out", g="enb", s="pull_up", b="vring", w=8.0, l=L_MIN, ng=2,
+              note="gate swing only vring, so wide; two fingers halve the drain on out; 1.7 times as the inputs")
+    sheet.mos("n", "MNE", 800, -100, d="out", g="en", s="pull_down", b="vss", w=2.38, l=L_MIN, ng=2,
+              note="gate at vdd, narrow, sets the fall against the rise; 1.7 times as the inputs")
 
     sheet.text(-400, 300, "park devices, same drain load on every node")
     sheet.mos("n", "MNPARK", -400, 420, d="out", g="park_low", s="vss", b="vss", w=0.15, l=L_MIN,
@@ -71,16 +72,16 @@ def stage(folder):
 
 # enable and park drivers: input, middle, output, first NMOS, first PMOS, second NMOS, second PMOS
 DRIVERS = [
-    ("en",    "en_mid",    "en_ring",    1.0,  2.0, 3.0, 3.9),
-    ("enb",   "enb_mid",   "enb_ring",   2.25, 4.0, 8.0, 16.0),
+    ("en",    "en_mid",    "en_ring",    1.7,  3.4, 5.1, 6.64),
+    ("enb",   "enb_mid",   "enb_ring",   3.84, 6.8, 13.56, 27.24),
     ("park",  "park_mid",  "park_ring",  0.15, 0.3, 0.3, 0.6),
     ("parkb", "parkb_mid", "parkb_ring", 0.15, 0.3, 0.3, 0.6),
 ]
 DRIVER_NOTES = {
-    "en":    ("about FO3 into the second stage", "long L, slow en_ring rise, same gate load as 6u/0.13u",
-              "fast en_ring fall, freeze edge"),
-    "enb":   ("about FO3 into the second stage", "nine 4.7u gates plus wire, freeze edge meets en_ring",
-              "fast enb_ring fall, PMOS enable leads at start"),
+    "en":    ("about FO3 into the second stage; 1.7 times, as the enable gates",
+              "long L, slow en_ring rise, same gate load as 10.2u/0.13u", "fast en_ring fall, freeze edge"),
+    "enb":   ("about FO3 into the second stage; 1.7 times, as the enable gates",
+              "nine 8u gates plus wire, freeze edge meets en_ring", "fast enb_ring fall, PMOS enable leads at start"),
     "park":  ("minimum, park timing is loose", "sixteen small gates", "small load"),
     "parkb": ("minimum, park timing is loose", "thirteen small gates", "small load"),
 }
@@ -111,9 +112,10 @@ def core(folder):
                 "out": f"n{k}", "vring": "vring", "vss": "vss"}
         sheet.inst("mgro_stage.sym", f"XS{k}", -800 + 500 * (k % 3), -1900 + 300 * (k // 3), nets)
 
-    sheet.text(-800, 0, "node wire loads")
+    sheet.text(-800, 0, "node wire loads: the drawn wiring of a node, coupling to the other nodes included")
     for k in range(9):
-        sheet.wire_load(f"CW{k}", -800 + 120 * k, 100, f"n{k}", "vss", "3f", note="3f" if k == 0 else "")
+        sheet.wire_load(f"CW{k}", -800 + 120 * k, 100, f"n{k}", "vss", "25.7f",
+                        note="extracted 25.3 to 25.7 fF" if k == 0 else "")
 
     sheet.text(-800, 250, "enable and park drivers, equal paths for en and enb")
     for index, (name, middle, out, first_n, first_p, second_n, second_p) in enumerate(DRIVERS):
