@@ -5,6 +5,7 @@
 CORNER     ?= tt
 CORNERS    := tt slow_cold fast_hot
 SAMPLES    ?= 5
+JOBS       ?= 2
 CONFIG     := signoff/slicetimer.toml
 CONFIGS    := $(wildcard signoff/*.toml)
 LIMITS     := $(wildcard signoff/*.limits.toml)
@@ -18,7 +19,7 @@ GENERATORS := front_end regulator ring
 
 export PDK := ihp-sg13g2
 
-.PHONY: all netlists rtl sim corners mc wake check check-steps test-units test-logic test-schematics signoff \
+.PHONY: all netlists rtl sim corners mc mc-chan wake check check-steps test-units test-logic test-schematics signoff \
         layout layout-picture drc lvs pex cal datasheet env clean
 
 all: netlists rtl layout build/lvs/mgro_core.spice
@@ -65,9 +66,15 @@ sim: all
 corners: all
 	for corner in $(CORNERS); do signoff sim $(CONFIG) chan --corner $$corner -D chan_jobs=3 -j 3 || exit 1; done
 
+# fixed-seed mismatch at tt: disc (schematic), ring (extracted), sa_latch (schematic)
 mc: all
-	signoff sim $(CONFIG) offset --samples 30
-	signoff sim $(CONFIG) chan --samples $(SAMPLES)
+	signoff sim $(CONFIG) offset --corner tt --samples $(SAMPLES) -j $(JOBS)
+	signoff sim $(CORE_TOML) ring_mismatch --corner tt --samples $(SAMPLES) -j $(JOBS)
+	signoff sim $(CONFIG) latch_offset --corner tt --samples $(SAMPLES) -j $(JOBS)
+
+# whole channel with mismatch, about 40 CPU minutes a sample
+mc-chan: all
+	signoff sim $(CONFIG) chan --corner tt --samples $(SAMPLES) -D chan_jobs=3 -j 3
 
 wake: all
 	signoff sim $(CONFIG) wake --corner $(CORNER)

@@ -31,6 +31,17 @@ SETTLED = ("vring", "gate", "zero")
 # singular matrix during gmin stepping is only a warning and is not matched.
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|\berror\b|\bfailed\b|fatal|"
                      r"interrupted", re.IGNORECASE)
+# A deck may end its run on a stop condition; ngspice reports that as an interruption,
+# sometimes with a stale message of its time-step control in between.
+STOPPED = re.compile(r"^\d+ : condition met: stop +when [^\n]*\n\s*doAnalyses: [^\n]*\n"
+                     r"\s*tran simulation interrupted\n", re.MULTILINE)
+
+
+# When gmin and source stepping fail, ngspice finds the operating point by a
+# transient start; a run that reports it finished is sound.
+TRANSIENT_OP = re.compile(r"^Note: Transient op finished successfully$", re.MULTILINE)
+STEPPING = re.compile(r"^Warning: (dynamic gmin|true gmin|spice3 gmin|source) stepping failed$",
+                      re.MULTILINE | re.IGNORECASE)
 
 
 class RunError(Exception):
@@ -59,35 +70,46 @@ def assemble(template, title, header, netlist, stdcells, params):
 
 
 def failed(text, returncode):
-    """Why a run failed, or None: its exit status, then ngspice's error and abort messages."""
+    """Why a run failed, or None: its exit status, then ngspice's error and abort messages.
+
+    The report of a stop condition that the deck set is not a failure."""
     if returncode != 0:
         return f"exit status {returncode}"
-    match = FAILURE.search(text)
+    if TRANSIENT_OP.search(text):
+        text = STEPPING.sub("", text)
+    match = FAILURE.search(STOPPED.sub("", text))
     return f"'{match.group(0)}' in its log" if match else None
 
 
 def run_decks(folder, names, jobs):
-    """Run NAME.sp in FOLDER, JOBS at a time, one thread each; the logs' text by name."""
+    """Run NAME.sp in FOLDER, in the order given, JOBS at a time, one thread each; the logs' text by name."""
     texts = {}
     errors = []
-    for first in range(0, len(names), max(1, jobs)):
-        runs = []
-        for name in names[first:first + max(1, jobs)]:
+    waiting = list(names)
+    running = []
+    while waiting or running:
+        while waiting and len(running) < max(1, jobs):
+            name = waiting.pop(0)
             log = open(os.path.join(folder, f"{name}.log"), "w", encoding="utf-8")
             process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                        stderr=subprocess.STDOUT)
-            runs.append((name, process, log))
-        for name, process, log in runs:
-            process.wait()
-            log.close()
-            with open(log.name, encoding="utf-8", errors="replace") as handle:
-                texts[name] = handle.read()
-            reason = failed(texts[name], process.returncode)
-            if reason:
-                errors.append(f"{name} failed ({reason}), see {log.name}")
-            for line in texts[name].splitlines():
-                if "Total analysis time" in line:
-                    print(f"{name}: {line.strip()}")
+            running.append((name, process, log))
+        pid, status = os.wait()
+        done = [run for run in running if run[1].pid == pid]
+        if not done:
+            continue
+        name, process, log = done[0]
+        running.remove(done[0])
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log.close()
+        with open(log.name, encoding="utf-8", errors="replace") as handle:
+            texts[name] = handle.read()
+        reason = failed(texts[name], process.returncode)
+        if reason:
+            errors.append(f"{name} failed ({reason}), see {log.name}")
+        for line in texts[name].splitlines():
+            if "Total analysis time" in line:
+                print(f"{name}: {line.strip()}")
     if errors:
         raise RunError("; ".join(errors))
     return texts
@@ -208,8 +230,10 @@ def main(argv=None):
 
         first = min(INTERVALS_NS)
         with open(os.path.join(folder, "offset.sp"), "w", encoding="utf-8") as handle:
+            params = conversion_params(first, state)
+            params["offset_run"] = "1"
             handle.write(assemble(template, f"* chan {first} ns, start offset", header, netlist, stdcells,
-                                  conversion_params(first, state)))
+                                  params))
         offset = start_offset(run_decks(folder, ["offset"], 1)["offset"], state)
 
         names = {}
@@ -220,7 +244,8 @@ def main(argv=None):
             with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
                 handle.write(assemble(template, f"* chan {interval} ns", header, netlist, stdcells,
                                       conversion_params(interval, state, offset)))
-        texts = run_decks(folder, list(names), args.jobs)
+        longest_first = sorted(names, key=lambda name: -names[name])
+        texts = run_decks(folder, longest_first, args.jobs)
         collated = collate([(interval, texts[name]) for name, interval in names.items()])
         supply = supply_lines([texts[name] for name in names], state, offset)
         if len(names) < len(INTERVALS_NS) + 1:

@@ -19,6 +19,9 @@ chan bench
 .param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30
 .param vring_offset = 0
 
+.param offset_run = 0
+.csparam offset_run = {offset_run}
+
 .param hit = 9.86n
 .param edge = {hit + interval}
 .param sample = {edge + 8n}
@@ -43,7 +46,7 @@ vdd      vdd      0 {vdd}
 vchip    vchip    0 {vdd}
 xbias    ibias vchip chip_bias
 vref     vref_src 0 0.40
-rref     vref_src vref 20k
+rref     vref_src vref 10k
 
 * control pins through 50 ohm, the corner's code on the working pins with busy high
 vrst     rst_src  0 pwl(0 0 0.05n 0 0.1n {vdd})
@@ -95,6 +98,9 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 +    valid ready cal_done vring vdd 0 slicetimer
 
 * settled ring supply, its string already on the working code
+* The select's outputs held against the cleared register make ngspice find the
+* operating point only by its transient start, about a minute; without them
+* vring starts 17 mV low at the hit at tt instead of 7 mV.
 .ic v(vring)={vring_settled + vring_offset} v(xdut.xana.xreg.gate)={gate_settled}
 .ic v(xdut.xana.xreg.zero)={zero_settled}
 .ic v(xdut.xana.vcode5)={bit5*vdd} v(xdut.xana.vcode4)={bit4*vdd} v(xdut.xana.vcode3)={bit3*vdd}
@@ -105,8 +111,19 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 .control
 set num_threads=1
 option klu
-save v(vring) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9) v(code8) v(code7) v(code6)
-+ v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+
+* first run: only the supply's rise while both rings are parked
+if $&offset_run
+  save v(vring) v(xdut.xana.en_dummy)
+  tran 50p 5n
+  meas tran t_dummy when v(xdut.xana.en_dummy)=$&half rise=1
+  meas tran vring_start find v(vring) at=$&t_dummy
+  rusage time
+  quit
+end
+
+save v(vring) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9)
++ v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 50p $&t_end
 echo interval_ns = $&interval_ns
 meas tran code0 find v(code0) at=$&t_sample

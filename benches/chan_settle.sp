@@ -14,7 +14,7 @@ chan settle bench
 vdd      vdd      0 {vdd}
 ibias    0 ibias  10u
 vref     vref_src 0 0.40
-rref     vref_src vref 20k
+rref     vref_src vref 10k
 vpd      pd       0 0
 vpdb     pdb      0 {vdd}
 vcode5   vcode5   0 {bit5*vdd}

@@ -13,6 +13,8 @@ fe wake bench
 * ref_settle_ns  the threshold (ref) stays within one step of its settled value
 * vg_settle_ns   vg stays within 1 % of its settled value
 * boost_end_ns   the boost of the fe bias ends
+* preset_end_ns  the threshold preset inside disc ends
+* clamp_end_ns   the clamp of the threshold string to out ends
 * mask_open_ns   armed rises inside disc
 * mask_margin_ns mask_open_ns minus the later of fe_settle_ns and
 *                ref_settle_ns, must be positive
@@ -46,7 +48,7 @@ xnand  gated hit hitb vdd 0 sg13g2_nand2_1
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(out) v(xdisc.tap0) v(xdisc.ref) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xfe.boost) v(xfe.pbias)
+save v(vdd) v(pd) v(out) v(xdisc.tap0) v(xdisc.ref) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xfe.boost) v(xfe.pbias) v(xdisc.presetting) v(xdisc.clamping)
 
 * ---------------------------------------------------------------------------
 * No hit: settling, mask and false starts
@@ -59,6 +61,8 @@ meas tran vg_end     avg v(vg)            from=3.0u to=3.05u
 meas tran ref_end    avg v(xdisc.ref)     from=3.0u to=3.05u
 meas tran t_open     when v(xdisc.armed)='supply/2' rise=1
 meas tran t_boost    when v(xfe.boost)='supply/2' fall=1
+meas tran t_preset   when v(xdisc.presetting)='supply/2' fall=1
+meas tran t_clamp    when v(xdisc.clamping)='supply/2' fall=1
 let out_outside = abs(v(out) - out_end) gt 2.5e-3
 let ref_outside = abs(v(xdisc.ref) - ref_end) gt 2.5e-3
 let vg_outside = abs(v(vg) - vg_end) gt 0.01*vg_end
@@ -67,6 +71,8 @@ let ref_settle_ns = 1e9*(vecmax(ref_outside*time) - release)
 let vg_settle_ns = 1e9*(vecmax(vg_outside*time) - release)
 let mask_open_ns = 1e9*(t_open - release)
 let boost_end_ns = 1e9*(t_boost - release)
+let preset_end_ns = 1e9*(t_preset - release)
+let clamp_end_ns = 1e9*(t_clamp - release)
 let settled_ns = fe_settle_ns
 if ref_settle_ns > fe_settle_ns
   let settled_ns = ref_settle_ns
@@ -99,11 +105,13 @@ echo "fe_settle_ns = $&fe_settle_ns"
 echo "ref_settle_ns = $&ref_settle_ns"
 echo "vg_settle_ns = $&vg_settle_ns"
 echo "boost_end_ns = $&boost_end_ns"
+echo "preset_end_ns = $&preset_end_ns"
+echo "clamp_end_ns = $&clamp_end_ns"
 echo "mask_open_ns = $&mask_open_ns"
 echo "mask_margin_ns = $&mask_margin_ns"
 echo "open_margin_mv = $&open_margin_mv"
 echo "false_starts = $&false_starts"
-wrdata wake.txt v(out) v(xdisc.tap0) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xdisc.ref) v(xfe.boost) v(xfe.pbias)
+wrdata wake.txt v(out) v(xdisc.tap0) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xdisc.ref) v(xfe.boost) v(xfe.pbias) v(xdisc.presetting) v(xdisc.clamping)
 
 * ---------------------------------------------------------------------------
 * A single photon 5 ns after the mask opens

@@ -23,7 +23,7 @@ vdd      vdd      0 {vdd}
 vchip    vchip    0 {vdd}
 xbias    ibias vchip chip_bias
 vref     vref_src 0 0.40
-rref     vref_src vref 20k
+rref     vref_src vref 10k
 
 * control pins through 50 ohm, power-down throughout
 vpd      pd_src    0 {vdd}

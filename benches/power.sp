@@ -2,7 +2,7 @@ power bench
 * ---------------------------------------------------------------------------
 * power.sp    supply power over one conversion period, ring running
 * ---------------------------------------------------------------------------
-* The channel runs at the tt code (41) with a 30 ns conversion in the measured
+* The channel runs at the tt code (40) with a 30 ns conversion in the measured
 * stop period, so one of the two rings runs throughout. The readout logic
 * runs in d_cosim and is not counted.
 
@@ -19,7 +19,7 @@ vdd      vdd      0 {vdd}
 vchip    vchip    0 {vdd}
 xbias    ibias vchip chip_bias
 vref     vref_src 0 0.40
-rref     vref_src vref 20k
+rref     vref_src vref 10k
 vpd      pd_src    0 0
 rpd      pd_src    pd 50
 vrst     rst_n_src 0 {vdd}
@@ -42,7 +42,7 @@ vwork2   work2_src 0 0
 rwork2   work2_src work2 50
 vwork1   work1_src 0 0
 rwork1   work1_src work1 50
-vwork0   work0_src 0 {vdd}
+vwork0   work0_src 0 0
 rwork0   work0_src work0 50
 vthr4    thr4     0 0
 vthr3    thr3     0 0

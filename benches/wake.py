@@ -89,23 +89,36 @@ def judge(waves, reference, release_ns, first_ns, period_ns, vdd):
     """The wake figures, as printed lines, and the reason that the row cannot be judged (or None)."""
     times = [t * 1e9 for t in waves["time"]]
     level = vdd / 2
-    settled = settled_at(times, waves["v(vring)"], reference, release_ns)
+    end_error = 100.0 * (waves["v(vring)"][-1] - reference) / reference
+    try:
+        settled = settled_at(times, waves["v(vring)"], reference, release_ns)
+    except WakeError:
+        settled = None
     ready = rises(times, waves["v(ready)"], level, release_ns)
     valid = rises(times, waves["v(valid)"], level, release_ns)
     starts = rises(times, waves["v(xdut.xana.run)"], level, release_ns)
     hits = [first_ns + k * period_ns - HIT_BEFORE_EDGE_NS for k in range(1, 64)
             if first_ns + k * period_ns - HIT_BEFORE_EDGE_NS < times[-1]]
 
-    lines = [f"vring_reference = {reference:.5f}", f"settled_ns = {settled - release_ns:.2f}",
+    # The run ends at the first valid code; a supply still outside the band then
+    # leaves the settling time, and the figures that need it, unmeasured.
+    lines = [f"vring_reference = {reference:.5f}", f"vring_end_error_pct = {end_error:.3f}",
              f"false_starts = {false_starts(starts, hits)}"]
     missing = None
-    if ready:
-        lines += [f"ready_ns = {ready[0] - release_ns:.2f}", f"ready_margin_ns = {ready[0] - settled:.2f}"]
+    if settled is None:
+        missing = f"vring ended {end_error:.2f} % from its settled value"
     else:
-        missing = "ready did not rise within the run"
+        lines.append(f"settled_ns = {settled - release_ns:.2f}")
+    if ready:
+        lines.append(f"ready_ns = {ready[0] - release_ns:.2f}")
+        if settled is not None:
+            lines.append(f"ready_margin_ns = {ready[0] - settled:.2f}")
+    else:
+        missing = missing or "ready did not rise within the run"
     if valid:
-        lines += [f"valid_ns = {valid[0] - release_ns:.2f}",
-                  f"wake_ns = {max(settled, valid[0]) - release_ns:.2f}"]
+        lines.append(f"valid_ns = {valid[0] - release_ns:.2f}")
+        if settled is not None:
+            lines.append(f"wake_ns = {max(settled, valid[0]) - release_ns:.2f}")
     else:
         missing = missing or "no valid code within the run"
     return lines, missing
@@ -157,7 +170,7 @@ def main(argv=None):
     # missing then fail as not measured.
     print("\n".join(lines))
     if missing:
-        print(f"wake: {missing}, so wake_ns is not printed", file=sys.stderr)
+        print(f"wake: {missing}, so not every figure is printed", file=sys.stderr)
     return 0
 
 

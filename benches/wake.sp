@@ -8,16 +8,18 @@ wake bench
 * release makes no early gated edge, and the first gated edge comes half a
 * period later. The switched logic leaves reset on the second gated edge, the
 * readout is ready on its fifth capture (the seventh gated edge), and the
-* first valid code would come on the eighth; the start mask of the front end
-* opens as late as 739 ns at slow_cold, so the run goes on to the 13th edge.
-* A hit comes 30 ns before every stop
-* edge after release. vring, ready, valid and run are written out for
+* first valid code would come on the eighth. A hit comes 30 ns before every
+* stop edge after release. The run ends when valid rises, or at the 10th edge
+* without a valid code. vring, ready, valid and run are written out for
 * benches/wake.py.
 
 .param period  = 66.26n
 .param first   = 10n
-.param release = {first + period/2 + 0.35n}
-.param edges   = 13
+* 2 ns after the falling edge: at slow_cold a release 0.35 ns after it still
+* made an early gated edge, through the pin's source resistance and the pd
+* inverter's delay
+.param release = {first + period/2 + 2n}
+.param edges   = 10
 
 .param stop_time = {first + edges*period + 10n}
 .csparam t_stop = {stop_time}
@@ -39,7 +41,7 @@ vdd      vdd      0 {vdd}
 vchip    vchip    0 {vdd}
 xbias    ibias vchip chip_bias
 vref     vref_src 0 0.40
-rref     vref_src vref 20k
+rref     vref_src vref 10k
 
 * control pins through 50 ohm
 vpd      pd_src   0 pwl(0 {vdd} {release-0.05n} {vdd} {release+0.05n} 0)
@@ -105,7 +107,9 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 .control
 set num_threads=1
 option klu
+
 save v(vring) v(valid) v(ready) v(xdut.xana.run)
+stop when v(valid) > 0.8
 tran 50p $&t_stop
 set wr_singlescale
 set wr_vecnames

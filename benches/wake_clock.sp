@@ -25,7 +25,7 @@ vdd      vdd      0 {vdd}
 vchip    vchip    0 {vdd}
 xbias    ibias vchip chip_bias
 vref     vref_src 0 0.40
-rref     vref_src vref 20k
+rref     vref_src vref 10k
 vpd      pd       0 pwl(0 {vdd} {release} {vdd} {release+0.1n} 0)
 vrst     rst_n    0 {vdd}
 vcalen   cal_en   0 0

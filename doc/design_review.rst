@@ -167,3 +167,142 @@ run or test that now covers it.
    * - C4
      - Counter overflow during calibration looks like a missing start and can send the search the wrong way.
      - Not built yet. The controller receives started and overflow apart from the code, and a started conversion with overflow counts as above 800 (plan, section 3); cal_ctrl stands in signoff/pending with this rule.
+
+4 Review of the landed channel
+==============================
+
+The first channel that converted at every corner was reviewed by reading its netlists, benches,
+pending list and CI log, with two short single-block runs. The table below gives each finding,
+its severity, the fix and the test or run that covers it, with its result.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - No
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - D1
+     - Ring-supply noise sets the single-shot error: 90 nV/sqrt(Hz) on vring at fast_hot, 26 to 35 ps rms at 20 ns, and no bench saw it.
+     - serious
+     - A 5 kOhm rsil string with 1 pF from vring to the tap, an 80 uA amplifier, and a soft start on the reference's own source resistance, with no resistor of its own in the loop.
+     - The noise bench prints vring's noise and its share at 20 and 57 ns with S measured at each corner, and noise.jitter_ps sums ring, regulator, front end and discriminator. Regulator share at 20 ns 11.0 ps (tt), 8.4 ps (slow_cold), 11.0 ps (fast_hot), schematic with the ring of that time: unmet by 1 ps at tt and fast_hot (reg_noise in signoff/pending).
+   * - D2
+     - The gate-network zero at 0.84 MHz leaves a 250 ns settling tail, so chan settled for 950 ns.
+     - serious
+     - Gate zero at 1.8 MHz (30 kOhm, 2.9 pF), 80 uA amplifier, faster soft start.
+     - reg_wake to 1 % after pd release: 211, 270 and 174 ns at the own code (tt, slow_cold, fast_hot, schematic core of that time); 283 ns at slow_cold with the extracted core (`signoff sim signoff/slicetimer.toml reg_wake --corner slow_cold`). reg_step, 8 codes either way to 1 mV: 95, 121 and 70 ns. Rows reg_settle and reg_step. chan settles for 300 ns, 107 s of CPU at tt.
+   * - D3
+     - Loop stability was judged at one code with a load of I/V, while the ring's dI/dV is 3.7 times I/V.
+     - serious
+     - loop runs at the corner's own code and at codes 0 and 63, with the ring's measured dI/dV at half and twice its current and with the parked load.
+     - Worst phase margin 72.9, 80.1 and 68.6 deg (schematic core of that time); 80.1 deg at slow_cold with the extracted core. reg_stability met; the planted fault reg_compensation_small drops it to 34.2 deg at tt.
+   * - D4
+     - Code steps of 2 to 2.7 %, and 63 steps cannot span the corners at 1.5 %.
+     - serious
+     - None yet. The step analysis and the three attempts to reduce the spread of S are not made.
+     - Still open (reg_step_size in signoff/pending). With the extracted core S is 2.5 to 3.2, and one code moves the LSB by about 2.7 % at slow_cold's code 58.
+   * - D5
+     - Extra node capacitance leaves slow_cold unable to reach 50 ps; code 59 outside the window.
+     - serious
+     - Interleaved stages at place 4k mod 9, one diffusion strip a stage at 5.1 um, a rotating nine-lane node bus; inputs 1.7 times larger.
+     - phase bench on the extracted core: 42.97 ps at slow_cold and 0.93 V (row phase_top_code, at most 44 ps, met). Wiring 25.3 to 25.7 fF a node, more than half to nodes that switch the same way. Every whole-channel deck now simulates the extracted core. slow_cold's code is 58, still outside the window of 6 to 57 with 4 to spare (code_window).
+   * - D6
+     - The discriminator fires with no hit while the front end wakes; the front end wakes in 1.3 us at slow_cold.
+     - serious
+     - A start-up kick on nbias, a 16-unit bias boost, a threshold preset and clamp, and a start mask timed from capacitor timers.
+     - fe_wake: the mask opens at 248, 308 and 219 ns with no start without a hit at any corner; rows fe_no_false_start, fe_mask_after_settling and fe_first_hit met. Whole-channel wake (CI run of commit eca704b): first valid code 433.6, 368.7 and 433.0 ns; one start without a hit at fast_hot (no_false_start in signoff/pending).
+   * - D7
+     - Odd and even phases of the frozen ring may differ by 0.2 to 0.4 LSB.
+     - serious
+     - Measured first, not yet fixed.
+     - freeze_sweep at tt on the extracted core, 41 stop edges 5 ps apart: code widths 0.68, 1.34 and 0.66 LSB, an odd and even difference of 0.68 LSB against 0.2 (freeze_asymmetry in signoff/pending). slow_cold and fast_hot not run.
+   * - D8
+     - Ideal drive inside the macro, and control pins with no source impedance.
+     - moderate
+     - The readout's bridges follow the corner's supply and drive buffers on vdd_sw; control pins through 50 Ohm.
+     - pd at tt with the extracted core: 0.098 uA (`signoff sim signoff/slicetimer.toml pd --corner tt`).
+   * - D9
+     - Measurement code read a garbled number and missed failed runs.
+     - moderate
+     - chanfit rejects a number it cannot read whole; chan.py judges a run by ngspice's exit status and its abort messages.
+     - Unit tests with a garbled number, a deck that fails, and the report of a deliberate stop condition.
+   * - D10
+     - CI took 79 min on 8 cores and 445 CPU minutes.
+     - serious
+     - chan converts one interval a deck from the settled supply, three decks at a time, longest first; the wake deck ends when valid rises; the first chan run stops 5 ns in.
+     - Not met. The CI run of commit eca704b took 239.1 CPU minutes and 36.0 minutes on 8 cores; the wake decks took 23 to 32 minutes of CPU each and the power deck ran into its time-out (ci_cost in signoff/pending). chan at tt took about 40 CPU minutes before the merges of this landing. ngspice's own trtol of 1 in decks with A devices doubles the run time, and trtol 7 moves codes by 4 to 7 LSB, so it is kept.
+   * - D11
+     - Pending rows that were not true, and misses that were not listed.
+     - moderate
+     - ready_edge_count resolved: the release overlapped the falling stop edge and made an early gated edge. The input resistance and the code window are listed.
+     - signoff/pending rewritten against the runs named in this table.
+   * - D12
+     - CI did not install patch; the README's test command was CI itself.
+     - minor
+     - .ci/run installs make, python3 and patch; the README's test command is make check.
+     - The CI run of commit eca704b on a clean clone with an empty HOME installed its packages and ran make check; it ended with SIGNOFF FAIL on the power row, which is now listed.
+
+5 Review of the repaired plan
+============================
+
+The plan changed after the review of the landed channel: the front end's wake-up, the reworked
+regulator, ready on the 5th capture and the drawn ring core. A fresh paper review of the changed
+plan against the specification alone found the cases below. The front end's wake timers, the
+regulator's zero and waits, the arithmetic of ready when the early edge counts and the node bus
+of the core were worked through with no fault found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - No
+     - Failing case
+     - Severity
+     - Status
+   * - V1
+     - Codes 0 to 63 span 0.60 to 0.95 V, a ratio of 1.58; with S of 2.8 to 2.9 the LSB changes 3.6 times over 63 steps, a mean step of 2 %, so the 1.5 % step fails and the nearest-code term of the LSB budget grows to about 1 %.
+     - serious
+     - Open, as D4 (reg_step_size).
+   * - V2
+     - The 40u pass device was sized on the first core's current; the drawn core needs about 0.71 mA at slow_cold with the string, and triode scaling gives about 0.63 mA at 0.20 V, so vring sags and the LSB is 4 % long.
+     - serious
+     - Partly shown wrong for the loop and the settling: with the extracted core at slow_cold the loop keeps 80.1 deg and reg_wake settles in 283 ns at the own code, with 0.53 mA of ring current. Code 63 gives 0.910 V with the core loaded (reg_wake) against 0.924 V (loop), which the phase bench does not yet take. Listed as pass_headroom.
+   * - V3
+     - The schematic puts the whole 25.7 fF of wire to vss, so the schematic ring is 1.4 times slow and the codes and loads taken from it are wrong.
+     - moderate
+     - Fixed. Every whole-channel deck simulates the extracted core, and the corner codes are 40, 58 and 14 from the extracted phase and the string's DC sweep.
+   * - V4
+     - The soft start is the reference's source resistance on 4 pF, so a source of over 19 kOhm makes the supply settle after ready, and a stiff source leaves no soft start.
+     - moderate
+     - Partly fixed. The vref port is specified with a 10 kOhm source, which every bench now uses. The runs at 0 Ohm and at the largest allowed source are not made (vref_source in signoff/pending).
+   * - V5
+     - The threshold preset always goes to tap 2; at code 31 the threshold is still 3.7 mV off when the mask opens at slow_cold.
+     - moderate
+     - Open. fe_wake runs at code 2 only (fe_wake_codes in signoff/pending).
+   * - V6
+     - Odd and even code widths of 0.68, 1.34 and 0.66 LSB and a free-running spread of 0.37 LSB exceed the linearity budget for the circuit.
+     - moderate
+     - Open, as D7 (freeze_asymmetry).
+   * - V7
+     - The wake deck at 2 to 5 s a ns and the chan decks do not fit 20 min a deck and 150 CPU minutes.
+     - serious
+     - Partly fixed: one interval a chan deck and a wake deck that ends at the first valid code. The CI run of commit eca704b took 239.1 CPU minutes and 36.0 minutes on 8 cores; ci_cost stays listed.
+   * - V8
+     - The power line of the regulator with the ring is 0.4 mW in the plan against about 1.0 mW with the drawn core and the 5 kOhm string.
+     - minor
+     - Plan corrected (section 5). The power row is judged by the power bench.
+   * - V9
+     - A calibration abandoned after eight unstarted conversions has no output that says so.
+     - minor
+     - Held for the controller, which is not built (cal_ctrl in signoff/pending).
+   * - V10
+     - The specification names a 6-bit rppd string; the reworked string is rsil.
+     - moderate
+     - Open. rppd at 5 kOhm cannot be drawn with segments of 20 Ohm, and an rppd string of about 80 kOhm brings back the noise of D1; listed as reg_string_material.
+   * - V11
+     - A pd released while stop is high races the release of the reset hold against the early gated edge, which may or may not count.
+     - minor
+     - Open. The wake bench releases 2 ns after a falling edge (the late case); both release phases are not yet run (review_runs).

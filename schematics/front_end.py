@@ -24,39 +24,65 @@ LOAD_UNIT     = (2, 11.3)
 HEADER_FINGER = (1.5, 0.3)
 REPLICA_RATIO = 42
 
-# wake boost: extra replicas at 7 times the current, and the timer's rppd length and cmim side (um)
-BOOST       = 7
-BOOST_TIMER = (520, 25.8)
+# vg replica units of 6.25 uA
+GATE_UNITS = 1
+
+# wake boost: extra replicas at 15 times the current, fingers of its reference, and the timer's
+# cmim side (um)
+BOOST            = 15
+BOOST_REFERENCES = 24
+BOOST_TIMER      = 18.4
 
 
 # ---------------------------------------------------------------------------
 # Wake timer
 # ---------------------------------------------------------------------------
 
-def wake_timer(sheet, x, y, out, resistor_length, capacitor_side, note):
-    """RC ramp from pd release into a Schmitt trigger; out stays high until the ramp passes it."""
-    sheet.text(x, y - 160, note)
-    sheet.mos("p", "Mtimerfeed", x, y, d="timerfeed", g="pd", s="vdd", b="vdd", w=0.5, l=L_MIN,
-              note="static switch, off in power-down")
-    sheet.rppd("Rtimer", x + 500, y, p="timerfeed", m="timer", w=0.5, l=resistor_length)
-    sheet.cmim("Ctimer", x + 900, y, "timer", "vss", w=capacitor_side, l=capacitor_side)
-    sheet.mos("n", "Mtimerreset", x + 1300, y, d="timer", g="pd", s="vss", b="vss", w=0.5, l=L_MIN,
-              note="empties Ctimer in power-down")
+def timer_bias(sheet, x, y):
+    """PMOS diode at 10 uA from nbias, for the wake timers of one cell."""
+    sheet.text(x, y - 160, "timer bias, its own diode so that the timer edges stay off nbias and pbias")
+    sheet.mos("n", "Mtimerreference", x, y, d="timerdrain", g="nbias", s="vss", b="vss", w=UNIT[0], l=UNIT[1],
+              note="a whole unit, since a narrow one loses 20 % at slow_cold")
+    sheet.mos("n", "Mtimerpd", x + 250, y, d="ptimer", g="pdb", s="timerdrain", b="vss", w=2, l=L_MIN,
+              note="stacks the leakage of Mtimerreference in power-down")
+    sheet.mos("p", "Mtimerdiode", x + 500, y, d="ptimer", g="ptimer", s="vdd", b="vdd", w=8, l=1, ng=8)
+    sheet.mos("p", "Mtimeroff", x + 900, y, d="ptimer", g="pdb", s="vdd", b="vdd", w=0.5, l=L_MIN,
+              note="off in power-down")
 
-    sheet.mos("p", "Mschmittp1", x, y + 200, d="schmittp", g="timer", s="vdd", b="vdd", w=1, l=L_MIN)
-    sheet.mos("p", "Mschmittp2", x, y + 350, d="schmitt", g="timer", s="schmittp", b="vdd", w=1, l=L_MIN)
-    sheet.mos("n", "Mschmittn2", x, y + 500, d="schmitt", g="timer", s="schmittn", b="vss", w=0.5, l=L_MIN)
-    sheet.mos("n", "Mschmittn1", x, y + 650, d="schmittn", g="timer", s="vss", b="vss", w=0.5, l=L_MIN)
-    sheet.mos("n", "Mschmittfn", x + 500, y + 575, d="vdd", g="schmitt", s="schmittn", b="vss", w=0.5, l=L_MIN,
-              note="hysteresis, so the slow ramp gives one edge")
-    sheet.mos("p", "Mschmittfp", x + 500, y + 275, d="vss", g="schmitt", s="schmittp", b="vdd", w=0.5, l=L_MIN)
+
+def wake_timer(sheet, x, y, out, capacitor_side, note, prefix, start="pd"):
+    """Ramp at a bias current from the fall of start into a Schmitt trigger; out stays high until the
+    ramp passes it.
+
+    Returns the inverted output, which is low while out is high.
+    """
+    feed, ramp, buffer = f"{prefix}feed", prefix, f"{prefix}buf"
+    schmitt, upper, lower = f"{prefix}schmitt", f"{prefix}schmittp", f"{prefix}schmittn"
+    sheet.text(x, y - 160, note)
+    sheet.mos("p", f"M{prefix}source", x, y, d=feed, g="ptimer", s="vdd", b="vdd", w=2, l=1, ng=2,
+              note="2.5 uA, so the delay follows C over the bias rather than RC")
+    sheet.mos("p", f"M{prefix}feed", x + 400, y, d=ramp, g=start, s=feed, b="vdd", w=0.5, l=L_MIN,
+              note=f"off while {start} is high")
+    sheet.cmim(f"C{prefix}", x + 800, y, ramp, "vss", w=capacitor_side, l=capacitor_side)
+    sheet.mos("n", f"M{prefix}reset", x + 1200, y, d=ramp, g=start, s="vss", b="vss", w=0.5, l=L_MIN,
+              note=f"empties C{prefix} while {start} is high")
+
+    sheet.mos("p", f"M{prefix}schmittp1", x, y + 200, d=upper, g=ramp, s="vdd", b="vdd", w=1, l=L_MIN)
+    sheet.mos("p", f"M{prefix}schmittp2", x, y + 350, d=schmitt, g=ramp, s=upper, b="vdd", w=1, l=L_MIN)
+    sheet.mos("n", f"M{prefix}schmittn2", x, y + 500, d=schmitt, g=ramp, s=lower, b="vss", w=0.5, l=L_MIN)
+    sheet.mos("n", f"M{prefix}schmittn1", x, y + 650, d=lower, g=ramp, s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("n", f"M{prefix}schmittfn", x + 500, y + 575, d="vdd", g=schmitt, s=lower, b="vss", w=0.5,
+              l=L_MIN, note="hysteresis, so the slow ramp gives one edge")
+    sheet.mos("p", f"M{prefix}schmittfp", x + 500, y + 275, d="vss", g=schmitt, s=upper, b="vdd", w=0.5,
+              l=L_MIN)
 
     # The Schmitt output sags for tens of ns before it snaps at slow_cold, so two inverters
     # square it before it reaches any switch.
-    sheet.mos("p", "Mtimerbuf1p", x + 1000, y + 350, d="timerbuf", g="schmitt", s="vdd", b="vdd", w=1, l=L_MIN)
-    sheet.mos("n", "Mtimerbuf1n", x + 1000, y + 500, d="timerbuf", g="schmitt", s="vss", b="vss", w=0.5, l=L_MIN)
-    sheet.mos("p", "Mtimerbuf2p", x + 1400, y + 350, d=out, g="timerbuf", s="vdd", b="vdd", w=2, l=L_MIN)
-    sheet.mos("n", "Mtimerbuf2n", x + 1400, y + 500, d=out, g="timerbuf", s="vss", b="vss", w=1, l=L_MIN)
+    sheet.mos("p", f"M{prefix}buf1p", x + 1000, y + 350, d=buffer, g=schmitt, s="vdd", b="vdd", w=1, l=L_MIN)
+    sheet.mos("n", f"M{prefix}buf1n", x + 1000, y + 500, d=buffer, g=schmitt, s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", f"M{prefix}buf2p", x + 1400, y + 350, d=out, g=buffer, s="vdd", b="vdd", w=2, l=L_MIN)
+    sheet.mos("n", f"M{prefix}buf2n", x + 1400, y + 500, d=out, g=buffer, s="vss", b="vss", w=1, l=L_MIN)
+    return buffer
 
 
 # ---------------------------------------------------------------------------
@@ -79,6 +105,23 @@ def bias(folder):
               note="keeps the switch on at slow_cold")
     sheet.mos("n", "Mpulldown", 1000, -250, d="nbias", g="pd", s="vss", b="vss", w=1, l=L_MIN,
               note="holds every mirror off")
+
+    # start-up kick
+    # 10 uA alone takes 80 ns to charge the 2 pF of mirror gates on nbias after power-down. A
+    # mirror unit watches nbias against a weak pull-up and keeps the kick on until the unit
+    # carries about a tenth of its current, some 60 mV short of the final nbias, so the kick
+    # can never push nbias past its value.
+    sheet.text(-400, 0, "start-up kick, off once nbias nears its value")
+    sheet.mos("p", "Mkick", -400, 150, d="nbias", g="kickgate", s="vdd", b="vdd", w=2, l=1,
+              note="charges the 2 pF of nbias in about 10 ns")
+    sheet.mos("n", "Mwatch", 300, 150, d="starved", g="nbias", s="vss", b="vss", w=UNIT[0], l=UNIT[1],
+              note="one mirror unit")
+    sheet.mos("p", "Mwatchload", 300, 0, d="starved", g="pd", s="vdd", b="vdd", w=0.3, l=4,
+              note="about 1 uA, a tenth of the unit")
+    sheet.mos("n", "Mwatchreset", 700, 150, d="starved", g="pd", s="vss", b="vss", w=0.15, l=L_MIN,
+              note="kick off in power-down")
+    sheet.mos("p", "Mkickinvp", 1100, 0, d="kickgate", g="starved", s="vdd", b="vdd", w=0.5, l=L_MIN)
+    sheet.mos("n", "Mkickinvn", 1100, 150, d="kickgate", g="starved", s="vss", b="vss", w=0.5, l=L_MIN)
     return sheet
 
 
@@ -120,12 +163,16 @@ def front_end(folder):
     sheet.mos("p", "Mpdiode", 1600, 200, d="pbias", g="pbias", s="vdd", b="vdd", w=2, l=1, ng=2,
               note="1 um fingers in every PMOS mirror")
 
-    sheet.mos("p", "Mpgate", -400, 350, d="vg", g="pbias", s="vdd", b="vdd", w=5, l=1, ng=5,
-              note="6.25 uA into the vg replica")
-    sheet.mos("n", "Mgatecopy", 300, 350, d="vg", g="vg", s="sourcecopy", b="vss", w=12.5, l=L_MIN,
-              note="Mgate at the same current density")
-    sheet.rppd("Rsource", 1000, 350, p="sourcecopy", m="vss", w=0.5, l=80.9,
-               note="42 kOhm, 0.26 V on the input keeps Mtail saturated")
+    # One unit. Two units settle vg twice as fast after the boost but double the jitter estimate,
+    # and four close a loop at 16 MHz, through the comparator's kick on nbias, pbias and vg, that
+    # rings at fast_hot.
+    sheet.mos("p", "Mpgate", -400, 350, d="vg", g="pbias", s="vdd", b="vdd", w=GATE_UNITS * 5, l=1,
+              ng=GATE_UNITS * 5, note="6.25 uA into the vg replica")
+    sheet.mos("n", "Mgatecopy", 300, 350, d="vg", g="vg", s="sourcecopy", b="vss", w=GATE_UNITS * 12.5,
+              l=L_MIN, ng=GATE_UNITS, note="Mgate at the same current density")
+    for index in range(GATE_UNITS):
+        sheet.rppd(f"Rsource{index + 1}", 1000 + 100 * index, 350, p="sourcecopy", m="vss", w=0.5, l=80.9,
+                   note="42 kOhm, 0.26 V on the input keeps Mtail saturated" if index == 0 else "")
     sheet.cmim("Cgate", 1800, 350, "vg", "vss", w=44.7, l=44.7, note="3 pF holds vg against the Mgate overlap")
 
     sheet.mos("p", "Mpcascode", -400, 500, d="vc", g="pbias", s="vdd", b="vdd", w=3, l=1, ng=3,
@@ -146,50 +193,78 @@ def front_end(folder):
     # wake boost
     # Each boost replica runs at BOOST times the current of its own replica with the same
     # current density, so vg and vc keep their value when it is switched out.
-    wake_timer(sheet, -400, 1100, "boost", BOOST_TIMER[0], BOOST_TIMER[1],
-               "boost timer, about 200 ns at tt after pd release")
+    timer_bias(sheet, -400, 950)
+    wake_timer(sheet, -400, 1250, "boost", BOOST_TIMER, "boost timer, about 175 ns at tt after pd release",
+               prefix="timer")
 
-    sheet.text(-400, 1900, "wake boost: filter bypass and replicas at 8 times the current")
-    sheet.mos("n", "Mfilterbypass", -400, 2000, d="nbias", g="boost", s="ntail", b="vss", w=1, l=L_MIN,
-              note="shorts Rfilter, so ntail charges with nbias")
+    sheet.text(-400, 1900, "wake boost: filter bypass and replicas at 16 times the current")
+    sheet.mos("n", "Mfilterbypass", -400, 2000, d="nbias", g="boost", s="ntail", b="vss", w=2, l=L_MIN,
+              note="shorts Rfilter, 20 kOhm at slow_cold")
+    sheet.mos("n", "Mfilterdummy", 0, 2000, d="ntail", g="boostb", s="ntail", b="vss", w=0.9, l=L_MIN,
+              note="takes back the charge of Mfilterbypass on ntail at the boost end, within 0.2 mV "
+              "over the corners; nbias needs none, since its diode clears it in 20 ns")
+    sheet.mos("n", "Mboostnandn1", 1600, 2350, d="boostrunb", g="boost", s="boostnand", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("n", "Mboostnandn2", 1600, 2500, d="boostnand", g="pdb", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Mboostnandp1", 1600, 2200, d="boostrunb", g="boost", s="vdd", b="vdd", w=0.5, l=L_MIN)
+    sheet.mos("p", "Mboostnandp2", 2000, 2200, d="boostrunb", g="pdb", s="vdd", b="vdd", w=0.5, l=L_MIN)
+    sheet.mos("n", "Mboostrunn", 2400, 2350, d="boostrun", g="boostrunb", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Mboostrunp", 2400, 2200, d="boostrun", g="boostrunb", s="vdd", b="vdd", w=1, l=L_MIN,
+              note="boost and not pd, two gates after boost")
 
     # Each boost replica is complete on its own node and joins vg or vc through a link, so
     # opening the link at the boost end leaves both sides balanced. The boost mirrors take their
     # gate from a diode of their own, since a link to pbias would not conduct near 0.5 V at
-    # slow_cold. They turn off a few ns after the links have opened.
-    sheet.mos("n", "Mreferenceboost", -400, 2200, d="referenceboostdrain", g="nbias", s="vss", b="vss",
-              w=4 * 0.5, l=UNIT[1], ng=4, note="four copies of Mreference as fingers, 10 uA, left on after "
-              "the boost")
-    sheet.mos("n", "Mreferenceboostpd", 0, 2200, d="pboost", g="pdb", s="referenceboostdrain", b="vss",
-              w=4, l=L_MIN, note="stacks the leakage of Mreferenceboost in power-down")
-    sheet.mos("p", "Mpdiodeboost", 400, 2200, d="pboost", g="pboost", s="vdd", b="vdd", w=8, l=1, ng=8,
-              note="four times Mpdiode, the current density of every PMOS mirror")
-    sheet.mos("p", "Mpboostpd", 800, 2050, d="pboost", g="pdb", s="vdd", b="vdd", w=0.5, l=L_MIN,
-              note="boost mirrors off in power-down, where boost is high")
-    sheet.mos("p", "Mpboostoff", 800, 2200, d="pboost", g="boost", s="vdd", b="vdd", w=1, l=L_MIN,
-              note="holds pboost within 20 mV of vdd against Mreferenceboost after the boost")
+    # slow_cold. They turn off two gate delays after boost falls, once both links have opened.
+    sheet.mos("n", "Mreferenceboost", -400, 2200, d="pboost", g="boostreference", s="vss", b="vss",
+              w=BOOST_REFERENCES * 0.5, l=UNIT[1], ng=BOOST_REFERENCES,
+              note="24 copies of Mreference as fingers, 60 uA, so pboost falls within 15 ns; no switch in "
+              "its drain, whose drop would set pboost 1 mV off pbias")
+
+    # Opening the drain of Mreferenceboost would drive it into triode, and its channel charge
+    # would pull nbias down by 10 mV just as the bypass opens. Its gate is parted from nbias
+    # instead and then grounded, so that charge goes to vss.
+    sheet.mos("n", "Mreferencelink", -400, 2050, d="nbias", g="boostrun", s="boostreference", b="vss",
+              w=0.5, l=L_MIN, note="0.2 mV of charge on nbias as it opens")
+    sheet.mos("n", "Mreferenceoff", 0, 2050, d="boostreference", g="boostdone", s="vss", b="vss",
+              w=0.5, l=L_MIN, note="boost reference off after the boost and in power-down, once "
+              "Mreferencelink has opened")
+    sheet.mos("n", "Mboostdonen", 2800, 2350, d="boostdone", g="boostrun", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Mboostdonep", 2800, 2200, d="boostdone", g="boostrun", s="vdd", b="vdd", w=1, l=L_MIN)
+    sheet.mos("p", "Mpdiodeboost", 400, 2200, d="pboost", g="pboost", s="boostsupply", b="vdd",
+              w=2 * BOOST_REFERENCES, l=1, ng=2 * BOOST_REFERENCES,
+              note="24 times Mpdiode, the current density of every PMOS mirror")
+    sheet.mos("p", "Mpboostoff", 800, 2200, d="pboost", g="boostrun", s="boostsupply", b="vdd", w=1, l=L_MIN,
+              note="boost mirrors off once both links have opened")
+
+    # 120 um of boost PMOS mirrors and the boost reference leak 0.2 uA at fast_hot in power-down,
+    # so they sit behind a header of their own. The diode shares it, so the drop leaves the ratio,
+    # and only the lower drain voltage of the mirrors sets vg a little low.
+    sheet.mos("p", "Mboostheader", 800, 1950, d="boostsupply", g="pd", s="vdd", b="vdd",
+              w=63 * HEADER_FINGER[0], l=HEADER_FINGER[1], ng=63,
+              note="63 fingers of the fe header for the 220 uA of the boost, a drop of 5 mV that "
+              "lowers vg by under 1 mV, open in power-down")
     sheet.mos("n", "Mboostinvn", 1200, 2350, d="boostb", g="boost", s="vss", b="vss", w=0.5, l=L_MIN)
     sheet.mos("p", "Mboostinvp", 1200, 2200, d="boostb", g="boost", s="vdd", b="vdd", w=1, l=L_MIN)
 
-    sheet.mos("p", "Mpgateboost", -400, 2500, d="gateboost", g="pboost", s="vdd", b="vdd",
-              w=BOOST * 5, l=1, ng=BOOST * 5, note="Mpgate times 7")
+    sheet.mos("p", "Mpgateboost", -400, 2500, d="gateboost", g="pboost", s="boostsupply", b="vdd",
+              w=BOOST * 5, l=1, ng=BOOST * 5, note="15 units of Mpgate")
     sheet.mos("n", "Mgateboost", 300, 2500, d="gateboost", g="gateboost", s="gateboostsource", b="vss",
-              w=BOOST * 12.5, l=L_MIN, ng=BOOST, note="Mgatecopy times 7")
+              w=BOOST * 12.5, l=L_MIN, ng=BOOST, note="15 units of Mgatecopy")
     for index in range(BOOST):
         sheet.rppd(f"Rsourceboost{index + 1}", 700 + 100 * index, 2500, p="gateboostsource", m="vss",
-                   w=0.5, l=80.9, note="seven copies of Rsource in parallel" if index == 0 else "")
+                   w=0.5, l=80.9, note="15 units of Rsource in parallel" if index == 0 else "")
     sheet.mos("n", "Mgatelinkn", 1500, 2500, d="vg", g="boost", s="gateboost", b="vss", w=4, l=L_MIN,
               note="carries the charge of vg up to 0.4 V")
-    sheet.mos("p", "Mgatelinkp", 1900, 2500, d="gateboost", g="boostb", s="vg", b="vdd", w=16, l=L_MIN, ng=4,
+    sheet.mos("p", "Mgatelinkp", 1900, 2500, d="gateboost", g="boostb", s="vg", b="vdd", w=8, l=L_MIN, ng=2,
               note="carries it from 0.5 V")
 
-    sheet.mos("p", "Mpcascodeboost", -400, 2800, d="cascodeboost", g="pboost", s="vdd",
-              b="vdd", w=BOOST * 3, l=1, ng=BOOST * 3, note="Mpcascode times 7")
+    sheet.mos("p", "Mpcascodeboost", -400, 2800, d="cascodeboost", g="pboost", s="boostsupply",
+              b="vdd", w=BOOST * 3, l=1, ng=BOOST * 3, note="Mpcascode times 15")
     sheet.mos("n", "Mcascodeboost", 300, 2800, d="cascodeboost", g="cascodeboost", s="cascodeboostsource",
-              b="vss", w=BOOST * 0.75, l=L_MIN, ng=BOOST, note="Mcascodecopy times 7")
+              b="vss", w=BOOST * 0.75, l=L_MIN, ng=BOOST, note="Mcascodecopy times 15")
     for index in range(BOOST):
         sheet.rppd(f"Rdrainboost{index + 1}", 700 + 100 * index, 2800, p="cascodeboostsource", m="vss",
-                   w=0.5, l=233, note="seven copies of Rdrain in parallel" if index == 0 else "")
+                   w=0.5, l=233, note="15 copies of Rdrain in parallel" if index == 0 else "")
     sheet.mos("n", "Mcascodelinkn", 1500, 2800, d="vc", g="boost", s="cascodeboost", b="vss", w=2, l=L_MIN)
     sheet.mos("p", "Mcascodelinkp", 1900, 2800, d="cascodeboost", g="boostb", s="vc", b="vdd", w=4, l=L_MIN)
     return sheet
@@ -210,8 +285,11 @@ STAGE2      = (24, 0.3, 4)
 TAIL1_UNITS = 20
 TAIL2_UNITS = 5
 
-# start mask timer: rppd length and cmim side (um)
-MASK_TIMER  = (500, 36.5)
+# threshold preset and baseline clamp timers from pd release, then start mask timer from the
+# clamp end: cmim side (um)
+PRESET_TIMER = 15.4
+CLAMP_TIMER  = 19.8
+MASK_TIMER   = 10.1
 
 
 def discriminator(folder):
@@ -315,11 +393,36 @@ def discriminator(folder):
     sheet.mos("n", "Mstage2off", 700, 3950, d="stage2", g="pd", s="vss", b="vss", w=1, l=L_MIN,
               note="hit low, static switch of minimum size")
 
+    # baseline clamp
+    # The string top charges through the 32 kOhm replica into Cref, 85 ns a time constant, from
+    # its power-down level, which alone would take 450 ns. The clamp holds tap0 at the fe output
+    # while the bias wakes, so the threshold follows the real baseline and the replica only has
+    # its own small error left to settle when the clamp opens. Cref would still lag 60 to 100 ns
+    # behind the tap tree, so a short preset first joins it to tap2, the threshold of half a
+    # photoelectron. Other codes settle through the tree after the preset. A preset to the
+    # baseline itself would hold the comparator at balance, where stage2 toggles, kicks nbias
+    # through Mtail2 and moves the fe output in a loop.
+    timer_bias(sheet, -400, 4300)
+    preset_on = wake_timer(sheet, -400, 4600, "presetting", PRESET_TIMER,
+                           "threshold preset, about 130 ns at tt after pd release", prefix="preset")
+    sheet.mos("p", "Mpreset", 1800, 4450, d="ref", g=preset_on, s="tap2", b="vdd", w=8, l=L_MIN, ng=4,
+              note="1 kOhm at slow_cold, Cref follows the baseline past the tap tree within 2 ns")
+    sheet.mos("p", "Mpresetdummy", 2200, 4450, d="ref", g="presetting", s="ref", b="vdd", w=4, l=L_MIN, ng=2,
+              note="takes back the charge of Mpreset, which would halve the 5 mV margin of code 2")
+    clamp_on = wake_timer(sheet, -400, 5500, "clamping", CLAMP_TIMER,
+                          "baseline clamp, about 200 ns at tt after pd release", prefix="clamp")
+    sheet.mos("p", "Mclamp", 1400, 5350, d="tap0", g=clamp_on, s="in", b="vdd", w=8, l=L_MIN, ng=4,
+              note="1 kOhm at slow_cold, so tap0 stays within 2 mV of the fe output while the replica "
+              "current is still off")
+    sheet.mos("p", "Mclampdummy", 1800, 5350, d="tap0", g="clamping", s="tap0", b="vdd", w=4, l=L_MIN, ng=2,
+              note="takes back the charge of Mclamp as it opens")
+
     # start mask
-    wake_timer(sheet, -400, 4300, "masked", MASK_TIMER[0], MASK_TIMER[1],
-               "start mask, hit held low for about 350 ns at tt after pd release")
-    sheet.mos("n", "Marmedn", 600, 4600, d="armed", g="masked", s="vss", b="vss", w=0.5, l=L_MIN)
-    sheet.mos("p", "Marmedp", 600, 4450, d="armed", g="masked", s="vdd", b="vdd", w=1, l=L_MIN)
+    wake_timer(sheet, -400, 6400, "masked", MASK_TIMER,
+               "start mask, hit held low for about 50 ns after the clamp opens", prefix="mask",
+               start="clamping")
+    sheet.mos("n", "Marmedn", 600, 6700, d="armed", g="masked", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("p", "Marmedp", 600, 6550, d="armed", g="masked", s="vdd", b="vdd", w=1, l=L_MIN)
     return sheet
 
 

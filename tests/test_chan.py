@@ -149,6 +149,28 @@ class Failure(unittest.TestCase):
         self.assertIsNotNone(chan.failed("No. of Data Rows : 12\n", 1))
         self.assertIsNone(chan.failed("No. of Data Rows : 12\n", 0))
 
+    def test_stop_condition_is_not_a_failure(self):
+        stopped = ("1 : condition met: stop  when v(valid) > 0.8\ndoAnalyses: pause requested\n"
+                   "tran simulation interrupted\n")
+        self.assertIsNone(chan.failed(f"Circuit: x\n{stopped}valid_ns = 3\n", 0))
+        logged = ("5 : condition met: stop  when v(valid) > 0.8\ndoAnalyses: pause requested\n\n"
+                  "tran simulation interrupted\nrelease_ns = 43.48\n")
+        self.assertIsNone(chan.failed(f"Circuit: x\n{logged}", 0))
+        stale = ("5 : condition met: stop  when v(valid) > 0.8\n"
+                 "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
+        self.assertIsNone(chan.failed(f"Circuit: x\n{stale}", 0))
+        self.assertIsNotNone(chan.failed("doAnalyses: Too many iterations without convergence\n"
+                                         "tran simulation interrupted\n", 0))
+        self.assertIsNotNone(chan.failed("Circuit: x\ntran simulation interrupted\n", 0))
+        self.assertIsNotNone(chan.failed(f"Circuit: x\n{stopped}Error: no such vector\n", 0))
+
+    def test_transient_operating_point_is_not_a_failure(self):
+        steps = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                 "Warning: source stepping failed\nNote: Transient op started\n")
+        self.assertIsNone(chan.failed(f"{steps}Note: Transient op finished successfully\nvalid = 1\n", 0))
+        self.assertIsNotNone(chan.failed(f"{steps}Error: Transient op failed, timestep too small\n", 0))
+        self.assertIsNotNone(chan.failed("Warning: source stepping failed\nvalid = 1\n", 0))
+
     def test_abort_messages(self):
         for message in ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08",
                         "tran simulation(s) aborted", "Error: no such vector as v(b).",

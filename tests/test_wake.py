@@ -87,6 +87,18 @@ class Judge(unittest.TestCase):
         self.assertNotIn("wake_ns", result)
         self.assertIn("valid", missing)
 
+    def test_unsettled_supply_leaves_settling_out(self):
+        # 0.05 V below with tau 400 ns is still 1.5 % low at 480 ns
+        lines, missing = wake.judge(waves(settle_tau_ns=400.0), 0.80, 10.1, 10.0, 66.26, VDD)
+        result = figures(lines)
+        self.assertIn("vring", missing)
+        self.assertNotIn("settled_ns", result)
+        self.assertNotIn("wake_ns", result)
+        self.assertNotIn("ready_margin_ns", result)
+        self.assertAlmostEqual(float(result["ready_ns"]), 400.0 - 10.1, delta=0.1)
+        error = -5.0 * math.exp(-(480.0 - 10.1) / 400.0) / 0.80
+        self.assertAlmostEqual(float(result["vring_end_error_pct"]), error, delta=0.01)
+
     def test_start_without_hit_counted(self):
         # hits lie 30 ns before each edge at 10 + k 66.26 ns
         lines, _ = wake.judge(waves(starts=(47.0, 120.0)), 0.80, 10.1, 10.0, 66.26, VDD)

@@ -8,11 +8,12 @@ ring runs from its own regulated supply, whose six-bit code sets the LSB, and th
 in an always-on register through power-down. The macro has a power-down pin and a defined
 wake-up.
 
-The whole channel exists at transistor level (schematic, with estimated wire loads) and converts
-at all three corners with the readout logic in co-simulation. The ring core is drawn and passes
-DRC and LVS, but the channel benches still simulate its schematic. The calibration controller,
-the model and the datasheet are not built yet; until the controller exists, each bench sets the
-ring-supply code of its corner (41 at tt, 59 at slow_cold, 13 at fast_hot). Everything not met or not built is listed in signoff/pending.
+The whole channel exists at transistor level and converts with the readout logic in
+co-simulation. The ring core is drawn (DRC clean, LVS match), and every whole-channel deck
+simulates its capacitance extraction; the other blocks are simulated from their schematics. The
+calibration controller, the model and the datasheet are not built yet; until the controller
+exists, each bench sets the ring-supply code of its corner (40 at tt, 58 at slow_cold, 14 at
+fast_hot). Everything not met or not built is listed in signoff/pending.
 
 ## 1 Block diagram
 
@@ -33,29 +34,39 @@ hand-written SPICE (spice/), and the logic is SystemVerilog (rtl/).
 
 ## 2 Results
 
-The table below gives the figures of the specification's transistor rows from the CI run of
-`make check` on a clean clone. Every figure comes from a schematic simulation (no layout is
-extracted yet) by the benches in benches/, run by `signoff run signoff/slicetimer.toml`.
+The table below gives the figures of the CI run of commit eca704b (`make check` on a clean
+clone); the run of commit 6deecdc, which bounds the power deck's time-out, gave the same rows.
+That run took 33.1 minutes on 8 cores and 205.9 CPU minutes by make check's count of its child
+processes, while signoff's own log counts 237.9 minutes of ngspice CPU in 138 decks, the longest
+the wake deck at tt with 28.2 minutes. Both miss the limits of 150 CPU minutes, 30 minutes and
+20 minutes a deck, and a machine with 2 cores would need about 2 hours (ci_cost in
+signoff/pending). Every figure comes from a simulation of
+the schematics of the blocks with the extracted ring core, by the benches in benches/, run by
+`signoff run signoff/slicetimer.toml`.
 
-| Row                  | Limit            | tt    | slow_cold     | fast_hot | Bench  |
-|----------------------|------------------|-------|---------------|----------|--------|
-| linearity            | at most 1.5 LSB  | 0.83  | 0.63          | 0.79     | chan   |
-| LSB at the set code  | 48 to 52 ps      | 51.17 | 50.96         | 51.39    | chan   |
-| range_57ns (valid)   | 1                | 1     | 1             | 1        | chan   |
-| disc_offset (sigma)  | at most 3 mV     | 1.50  |               |          | offset |
-| wake                 | at most 1000 ns  | 866   | no valid code | 866      | wake   |
-| pd_current           | at most 2 uA     | 0.14  | 0.22          | 0.91     | pd     |
-| power                | at most 3 mW     | 1.48  |               |          | power  |
-| reg_stability        | at least 60 deg  | 65.5  | 74.3          | 64.2     | loop   |
-| jitter (stretch)     | at most 20 ps    | 53.9  | 53.9          | 73.0     | noise  |
-| code_retention       | 0 failures       | 0     | 0             | 0        | retain |
+| Row                   | Limit            | tt           | slow_cold    | fast_hot     | Bench    |
+|-----------------------|------------------|--------------|--------------|--------------|----------|
+| linearity             | at most 1.5 LSB  | not measured | not measured | 47.9 (unmet) | chan     |
+| range_57ns (valid)    | 1                | not measured | not measured | 1            | chan     |
+| disc_offset (sigma)   | at most 3 mV     | 1.40         |              |              | offset   |
+| wake                  | at most 1000 ns  | 433.6        | 368.7        | 433.0        | wake     |
+| ready_after_settling  | at least 0 ns    | 135.0        | 2.2          | 179.7        | wake     |
+| no_false_start        | 0                | 0            | 0            | 1 (unmet)    | wake     |
+| pd_current            | at most 2 uA     | 0.11         | 0.07         | 1.30         | pd       |
+| power                 | at most 3 mW     | not measured |              |              | power    |
+| reg_stability         | at least 60 deg  | 72.9         | 80.1         | 67.9         | loop     |
+| reg_settle            | at most 300 ns   | 240.1        | 291.5        | 206.8        | reg_wake |
+| reg_step              | at most 389.4 ns | 116.5        | 179.4        | 99.4         | reg_step |
+| code_retention        | 0 failures       | 0            | 0            | 0            | retain   |
+| phase_top_code        | at most 44 ps    |              | 42.97        |              | phase    |
 
-The LSB is the slope of the line through the first and last chan codes at the code that each
-corner's bench sets; the lsb row itself is judged after calibration, which needs the controller
-and the model. disc_offset is the sigma of 30 fixed-seed mismatch samples at tt. At slow_cold no
-valid code came within the 1 us wake run, so the wake row is unmet there. The jitter figure is an
-estimate from .noise of the front end and discriminator; the ring's share is missing. The rows
-lsb, model_agreement, dnl and inl are not measured yet.
+The chan bench does not convert the short intervals at tt, its operating point fails at
+slow_cold, and at fast_hot its codes lie far off their line; before the regulator, the drawn core
+and the front end's wake-up were merged, the channel met the linearity row at every corner. The
+power deck's operating point did not converge within its time-out. The jitter estimate is not
+measured, because the noise deck needs the schematic of the ring stage. The rows lsb,
+model_agreement, dnl and inl wait for the controller and the model. Every one of these is listed
+in signoff/pending with its reason. phase_top_code is a row of signoff/mgro_core.toml.
 
 ## 3 Use
 
@@ -74,11 +85,12 @@ which write build/layout/mgro_core.gds and run `signoff run signoff/mgro_core.to
 LVS and extraction (section 7 of the architecture document). `make layout-picture` redraws
 doc/mgro_core_layout.png. The tests pass with
 
-    .ci/run
+    make check
 
-which installs the Debian packages the project uses and runs `make check`: the unit tests of the
-measurement code, the logic testbenches in Icarus, then `signoff run` on every configuration in
-signoff/, and prints signoff/pending.
+which runs the unit tests of the measurement code, the logic testbenches in Icarus, then
+`signoff run` on every configuration in signoff/, prints signoff/pending and ends with the CPU
+time of all simulations and the wall time. `.ci/run` installs the Debian packages that the project
+uses and calls `make check`.
 
 ## 4 Tools
 

@@ -41,7 +41,7 @@ The macro has the ports below. Digital ports are vdd-level CMOS.
 | vdd, vss    | supply    | 1.08 V to 1.32 V, -20 C to 85 C                                        |
 | sipm_in     | in        | SiPM fast output (current), AC-coupled by the SiPM's own capacitance   |
 | ibias       | in        | 10 uA bias current from the chip's bias block, into the macro          |
-| vref        | in        | 0.40 V regulator reference from the chip's reference, high impedance   |
+| vref        | in        | 0.40 V regulator reference from the chip's reference, 10 kOhm source resistance, which sets the soft start with 4 pF inside reg |
 | rst_n       | in        | asynchronous reset, active low                                         |
 | pd          | in        | power-down, active high                                                |
 | thr[4:0]    | in        | static discriminator threshold trim                                    |
@@ -62,12 +62,12 @@ SPICE. The blocks are listed below.
 
 | Cell          | Kind          | Function                                                                 |
 |---------------|---------------|--------------------------------------------------------------------------|
-| bias          | xschem        | ibias into an NMOS diode, nbias for every mirror, off in pd             |
-| fe            | xschem        | NMOS common-gate buffer, 0.4 mA, rppd load, input resistance at most 100 ohm |
-| disc          | xschem        | two-stage comparator, offset sigma at most 2 mV by design, 5-bit rppd threshold string below a replica of the fe baseline, all off in pd |
-| reg_ota       | xschem        | single-stage OTA with PMOS input pair (common mode 0.40 V)              |
-| reg_string    | xschem        | graded 64-tap rppd feedback string, tree of tap switches on vcode[5:0]  |
-| reg           | SPICE         | reg_ota, PMOS pass device, reg_string, at least 200 pF on vring, pd clamp |
+| bias          | xschem        | ibias into an NMOS diode, nbias for every mirror, start-up kick, off in pd |
+| fe            | xschem        | NMOS common-gate buffer, 0.4 mA, rppd load, input resistance at most 100 ohm, bias boost after pd |
+| disc          | xschem        | two-stage comparator, offset sigma at most 2 mV by design, 5-bit rppd threshold string below a replica of the fe baseline, threshold preset, baseline clamp and start mask after pd, all off in pd |
+| reg_ota       | xschem        | single-stage OTA, 80 uA, PMOS input pair (common mode 0.40 V)           |
+| reg_string    | xschem        | graded 64-tap rsil feedback string of 5 kOhm, tree of tap switches on vcode[5:0], 1 pF from vring to the tap |
+| reg           | SPICE         | reg_ota, PMOS pass device, reg_string, gate network, soft start, 235 pF on vring, pd clamp |
 | mgro_stage    | xschem        | one multi-path stage: tri-state inverters from three ring nodes, park devices |
 | mgro_core     | xschem        | nine stages, equal loads on every node, enable and park trees with skew under 5 ps |
 | sa_latch      | xschem        | StrongARM latch with PMOS input, ring node against vring/2, vdd-level output |
@@ -129,6 +129,49 @@ the old code, and raises cal_done six periods after that. Conversions during a s
 flagged valid. rst_n is a power-on reset and clears the register to 32; pd never clears it, so a
 system must not pulse rst_n on wake-up.
 
+The ring-supply regulator is a single-stage OTA with an 80 uA tail that drives the gate of a
+40u/0.15u PMOS pass device. The feedback string is 5 kOhm of rsil, 2 um wide and graded in 63
+segments, and a tree of 4 um transmission gates picks the tap. A 1 pF capacitor from vring to the
+tap carries the loop past the tree. The gate network, 30 kOhm of rppd in series with 2.9 pF to
+vdd, limits the amplifier's gain above its zero at 1.8 MHz. The soft start is the reference's own
+source resistance (10 kOhm in the benches) on 4 pF at the amplifier's input, reset in power-down,
+so after the ramp only a switch stays in series with the reference. vring carries 235 pF. The
+string draws 0.12 to 0.19 mA from vring on top of the ring's current. In power-down the gate is
+clamped to vdd, vring is discharged and the string and the amplifier carry no current.
+
+The loop is judged at each corner's own code and at codes 0 and 63. The ring is replaced there by
+its measured incremental conductance (dI/dV, about 3.7 times I/V) at half and twice its current,
+and the parked load is the vring/2 divider alone. Settling is measured with the ring's measured
+current against supply as the load. The schematic figures below come from the benches named, one
+corner a run.
+
+| Figure                                                     | tt       | slow_cold | fast_hot | Bench    |
+|------------------------------------------------------------|----------|-----------|----------|----------|
+| Own code (benches/corner_code.inc)                         | 41       | 59        | 13       | -        |
+| vring at the own code, parked load                         | 0.784 V  | 0.892 V   | 0.665 V  | loop     |
+| Ring current at the own code                               | 0.305 mA | 0.324 mA  | 0.273 mA | loop     |
+| Ring dI/dV at the own code                                 | 1.60 mS  | 1.49 mS   | 1.52 mS  | loop     |
+| Phase margin, worst of codes own, 0 and 63 and three loads | 72.9 deg | 80.1 deg  | 68.6 deg | loop     |
+| Settling within 1 % after pd release, own code             | 211 ns   | 270 ns    | 174 ns   | reg_wake |
+| Settling within 1 % after pd release, code 63              | 223 ns   | 274 ns    | 190 ns   | reg_wake |
+| Settling within 1 mV after an 8-code step, worst           | 95 ns    | 121 ns    | 70 ns    | reg_step |
+| vring at code 63 with the ring running                     | 0.926 V  | 0.915 V   | 0.935 V  | reg_wake |
+| vring noise from 100 kHz, own code                         | 170 uV   | 146 uV    | 174 uV   | noise    |
+| S = d ln(LSB)/d ln(vring), own code                        | 2.93     | 2.82      | 2.51     | noise    |
+| Ring-supply jitter at 20 ns                                | 11.0 ps  | 8.4 ps    | 11.0 ps  | noise    |
+| Ring-supply jitter at 57 ns                                | 24.2 ps  | 20.2 ps   | 23.1 ps  | noise    |
+| Ring jitter at 20 ns                                       | 1.1 ps   | 0.5 ps    | 2.1 ps   | noise    |
+
+At tt the regulator draws 0.34 mA of its own from vdd (0.16 mA of it through the string) and
+0.64 mA with the ring running at the own code, from an operating point of the schematic with the
+ring as its measured conductance, which no bench of the project prints yet. Its vdd pin draws
+0.40 uA in power-down at fast_hot (reg_power, power-down part).
+At code 63 and slow_cold the pass device is near dropout, and vring sits 10 mV below its value
+at the parked load. The ring-supply jitter stays above the 10 ps that the noise budget allows it.
+Most of it is the amplifier's noise over the loop's crossover of 7 to 19 MHz. The kT/C of the 4 pF
+soft-start capacitor on the reference and the tap tree add about 55 uV each at tt. Lowering the
+gate network's gain to narrow the crossover lost phase margin below 60 deg.
+
 ## 4 Conversion sequence
 
 A conversion runs as follows. Times are after the stop edge unless stated.
@@ -175,16 +218,16 @@ coupling from the discriminator and counter under 0.1 LSB.
 
 Code 0 gives about 0.60 V and code 63 at most 0.95 V at vdd 1.08 V. The string is graded so that
 every step moves the LSB by 0.5 % to 1.5 % at every corner. The calibrated code must fall within 6
-to 57 at each corner. The loop must keep 60 degrees of phase margin with the ring load at half and
-twice its nominal value, where the load is an rppd resistor that draws the running ring's current
-at that corner, and with the parked load alone. vring falls only as fast as the ring load
+to 57 at each corner. The loop must keep 60 degrees of phase margin at the corner's own code and at
+codes 0 and 63, with the ring at half and twice its current and with the parked load alone. After
+a step of 8 codes either way vring must be within 1 mV in 6 stop periods. vring falls only as fast as the ring load
 discharges the decap, and the regulator step from code 63 to 0 settles to 1 mV only after
 1.7 us at slow_cold. So the controller waits 6 stop periods after a trial code above the last one
 and 28 stop periods after one below it, and the model's regulator carries that slew.
 
 Power must stay under 3 mW at the typical corner with the ring running. The planned split is fe
-0.5 mW, disc 0.4 mW, reg with the ring 0.4 mW, cnt_ls and counter 0.2 mW, latches, gate and logic
-0.1 mW and bias 0.1 mW, for 1.7 mW.
+0.5 mW, disc 0.4 mW, reg with the ring 1.0 mW (drawn core and 5 kOhm string), cnt_ls and counter 0.2 mW, latches, gate and logic
+0.1 mW and bias 0.1 mW, for 2.3 mW.
 
 Power-down current must stay under 2 uA at 85 C, fast process, 1.32 V. The kit has no Liberty at
 that corner, so the budget comes from transistor-level runs: the always-on cells 0.3 uA, the
@@ -201,6 +244,42 @@ falls. vring and the front end's bias must therefore settle within 350 ns at eve
 regulator is sized to settle within 1 % in 300 ns. The first valid code is that of the conversion
 ending on the 8th gated edge, presented by 7.5 T_max + 10 ns = 507 ns in the late case, a release
 just after a falling stop edge.
+
+The front end wakes in a fixed sequence after pd falls. A PMOS kick charges nbias until a mirror
+unit that watches it carries about a tenth of its current. In fe_wake at slow_cold nbias comes
+within 60 mV of its value 12 ns after release, where 10 uA alone took 48 ns. During the boost the
+filter resistor of ntail is bypassed, and 15 replicas of the vg and vc bias networks run in
+parallel with their own, so vg is within 1 % after 83 to 143 ns. In disc the string top (tap0) is clamped to the fe
+output, and a preset joins the threshold node to tap2 until the fe output has settled, because the
+threshold string alone would charge its 2 pF through the 32 kOhm replica for 450 ns. The preset
+goes to tap2, the threshold of half a photoelectron, and not to the fe output, since a comparator
+held at balance toggles and kicks nbias. Other codes settle from tap2 through the tap tree after
+the preset, which fe_wake does not show. The start mask holds hit low until its own delay after the clamp has
+opened. Every step is timed by a capacitor charged at 2.5 uA from the bias mirror into a Schmitt
+trigger, so the delays follow the bias current rather than an RC product and spread by 1.4 times
+from fast_hot to slow_cold.
+
+The figures below come from fe_wake (bias, fe and disc with the chip's bias mirror and the SiPM,
+schematic, code 2). Times are from pd release. Settled means within one threshold step (2.5 mV)
+of the value at 3 us, and the margin is the mask opening minus the later of the two settling
+times.
+
+| Figure                                  | tt     | slow_cold | fast_hot |
+|-----------------------------------------|--------|-----------|----------|
+| threshold preset ends                   | 131 ns | 165 ns    | 116 ns   |
+| boost ends                              | 175 ns | 219 ns    | 154 ns   |
+| baseline clamp ends                     | 200 ns | 248 ns    | 177 ns   |
+| start mask opens                        | 248 ns | 308 ns    | 219 ns   |
+| fe output settled                       | 200 ns | 248 ns    | 177 ns   |
+| threshold settled                       | 136 ns | 226 ns    | 202 ns   |
+| mask margin                             | 48 ns  | 60 ns     | 17 ns    |
+| fe output above threshold at the mask   | 5.2 mV | 8.5 mV    | 5.0 mV   |
+| false starts                            | 0      | 0         | 0        |
+| hits from one photon 5 ns after the mask | 1     | 1         | 1        |
+
+At slow_cold the settled threshold sits 8.2 mV below the fe output (5 mV of code 2 and 3.1 mV of
+replica error) against a 14.7 mV single-photon pulse, so a threshold 1.5 mV further off at the
+mask loses the first photon there.
 
 Each CI run of a deck must finish within 15 minutes on one thread, and the whole CI within
 30 minutes on 8 cores. The readout stays in d_cosim, the decoders are switch trees, and only
@@ -221,17 +300,22 @@ and are listed below.
 | wake    | wake_ns                       | whole channel            | wake                        |
 | pd      | idd_ua                        | whole channel            | pd_current                  |
 | power   | power_mw                      | whole channel            | power                       |
-| loop    | phase_margin_deg              | reg                      | reg_stability               |
-| noise   | jitter_ps                     | mgro_core, disc, .noise  | jitter (stretch)            |
+| loop    | phase_margin_deg              | reg, ring as dI/dV       | reg_stability               |
+| reg_wake | settle_ns                    | reg, ring as I(V)        | reg_settle                  |
+| reg_step | step_ns                      | reg, ring as I(V)        | reg_step                    |
+| noise   | jitter_ps                     | fe, disc, reg, mgro_core, .noise | jitter (stretch)    |
 | ctrl    | failures                      | cal_ctrl around the model | ctrl_bench                 |
 | reset   | unknown_outputs               | cal_ctrl and readout in Icarus | ctrl_reset            |
 | flow    | setup_slack_ns, hold_slack_ns, route_violations | stock OpenROAD flow | flow_setup, flow_hold, flow_route |
 
 The density bench sweeps the hit time over the range in steps of LSB/20, about 23 000
 conversions a sample, so that counting noise stays well below the 0.5 LSB of the dnl row. The
-noise bench gives an estimate: .noise of fe and disc at the switching point turned into time
-through the edge slope, and the ring's share from each stage's noise over its slope, summed over
-the phases of a 20 ns interval.
+noise bench gives an estimate from .noise, integrated from 100 kHz, as the root sum of three
+shares at a 20 ns interval. The front end and the discriminator share is the noise at the
+comparator's switching point over the slope of a one-photoelectron edge. The ring supply's share
+is T S v/V, where v is vring's noise averaged over the interval T and S = d ln(LSB)/d ln(vring) is
+measured on the running ring. The ring's own share is the output noise current of one stage held
+at its balance point, integrated over T, over the node charge rate of the running ring.
 
 The calibration code at each corner comes from a command bench that simulates the blocks at that
 corner and runs the controller around the model. Until the model exists, the code at each corner
@@ -240,48 +324,98 @@ is set in the bench.
 ## 7 Layout
 
 The MGRO core is drawn by a Magic Tcl script (layout/mgro_core.tcl), which `make layout` runs in
-batch to write build/layout/mgro_core.gds. Device sizes sit in one table at the top of the script
-and follow the mgro_stage and mgro_core schematics. The main and dummy rings are two instances of
-this one cell.
+batch to write build/layout/mgro_core.gds. Device sizes sit in one table at the top of the script,
+each with its reason, and follow the mgro_stage and mgro_core schematics. The main and dummy rings
+are two instances of this one cell. A picture of the layout is kept in doc/mgro_core_layout.png.
 
-The nine stages stand in one row in the order 0 5 1 6 2 7 3 8 4, so stage k is placed at 2k mod 9
-and every node finds its three loads at the same places counted round the ring. Each stage has its
-node tap directly below it, and the enable, park and tap drivers sit at the left end. The nodes run
-on nine metal5 tracks above the row, each over the full length of the row and with a vss shield
-line on both sides. Four metal4 stubs join a node to its track (the driving stage and the three
-loads), and every stub spans the full height of the bus. Every node therefore carries the same
-wire, and the only coupling between nodes is that of neighbouring stubs, which repeats with the
-ring. The ports n0 to n8 are at the right end of the tracks, where the latches attach at the level
-above. The control nets run on metal3 tracks in the gap between the P and N rows of every stage.
+### 7.1 Placement and node bus
+
+The nine stages stand in one row, abutted at a pitch of 5.1 um in the order 0 7 5 3 1 8 6 4 2, so
+stage k is placed at 4k mod 9 and every node finds its three loads at +2, +3 and +4 places counted
+round the ring. Each stage is one diffusion strip a row, with the fingers of the park pair, the
+three one-finger input pairs, the two-finger enable pair and the reset pair sharing their contact
+columns. Each stage has its node tap directly below it, and the enable, park and tap drivers sit
+at the left end.
+
+The nodes run on a bus of nine lanes in the gap between the P and N rows of every stage. Node j
+occupies lane (4j - place) mod 9 for the length of one place and steps one lane down at the end
+of it, while the node that leaves lane 0 climbs to lane 8. The lanes of even places are on metal5
+and those of odd places on metal3, and the steps are metal4 jogs, so that the climbing node crosses
+the others on another layer. A ninth set of jogs after the last place gives every node the same
+jogs, and the ports n0 to n8 are short metal3 pieces beyond them, where the latches attach at the
+level above. The rotation has two results:
+
+- At every place a stage finds its own node in lane 0 and its inputs in1, in3 and in5 in lanes 5,
+  6 and 7, so it lands them with a via stack on its own gate or drain, without a stub.
+- Every node passes each lane once and has the same wire. Neighbouring lanes hold nodes two phases
+  apart (n(k-2), n(k), n(k+2)), which switch the same way, and every node has the node before and
+  the node after it beside it over the same length, so their pulls cancel.
+
+A bus of fixed lanes does not have the second property. Its end lanes lack one neighbour, and in a
+trial the phases at slow_cold spread from 24 ps to 93 ps (Design failures, section 6). The control
+nets of the P gates (vdd, parkb, enb) run on metal2 below the bus and those of the N gates (en,
+park, vss) on metal2 above it.
+
+### 7.2 Sign-off figures
 
 LVS compares the layout with the schematic netlist from which `make` strips the estimated wire
 capacitors (CW0 to CW8, CEN, CENB, CPARK, CPARKB) into build/lvs/mgro_core.spice, because the
-drawn wiring replaces them. The schematic keeps them for the channel benches. The sign-off of the
-core (signoff/mgro_core.toml, capacitance only) gives the figures below.
+drawn wiring replaces them. The sign-off of the core (`signoff run signoff/mgro_core.toml`,
+capacitance-only extraction) gives the figures below.
 
-| Figure                                    | Value                             |
-|-------------------------------------------|-----------------------------------|
-| DRC, kit KLayout deck                     | no violation                      |
-| LVS, Magic and netgen                     | 166 devices and 17 ports match    |
-| Area                                      | 3279 um2                          |
-| Wiring, whole cell                        | 366.8 fF                          |
-| Wiring of each node n0 to n8              | 26.77 fF to 26.95 fF              |
-| Wiring of en_ring, enb_ring               | 33.7 fF, 36.1 fF                  |
-| Wiring of park_ring, parkb_ring           | 45.0 fF, 42.6 fF                  |
+| Figure                                    | Value                                  |
+|-------------------------------------------|----------------------------------------|
+| DRC, kit KLayout deck                     | no violation                           |
+| LVS, Magic and netgen                     | 166 devices and 17 ports match         |
+| Area                                      | 1738 um2                               |
+| Wiring, whole cell                        | 302.9 fF                               |
+| Wiring of each node n0 to n8              | 25.3 fF to 25.7 fF                     |
+| of which to the nodes two phases away     | 13.7 fF to 14.0 fF                     |
+| of which to the other nodes               | 2.9 fF to 3.0 fF                       |
+| of which to the substrate and vss         | 4.3 fF to 4.6 fF                       |
+| Wiring of en_ring, enb_ring               | 26.2 fF, 31.5 fF                       |
+| Wiring of park_ring, parkb_ring           | 35.4 fF, 34.5 fF                       |
 
-The drawn wiring is nine times the 3 fF per node that the schematic estimates, and it slows the
-ring. The free-running ring bench (benches/ring_period.sp, outside CI) gave the results below on
-the schematic and on the extracted core. The phase is the period over 18.
+The schematic's wire loads CW0 to CW8 hold 25.7 fF to vss, the largest node's total. Since more
+than half of it couples to nodes that switch the same way, the schematic is slower than the
+extracted core (60.4 ps against 43.0 ps at slow_cold and 0.93 V, ring_period).
 
-| Corner    | vring  | Phase, schematic | Phase, extracted | Phase spread, schematic | Phase spread, extracted |
-|-----------|--------|------------------|------------------|-------------------------|-------------------------|
-| tt        | 0.84 V | 41.3 ps          | 62.9 ps          | 5.5 ps                  | 12.7 ps                 |
-| slow_cold | 0.95 V | 42.7 ps          | 66.6 ps          | 20.3 ps                 | 33.4 ps                 |
+### 7.3 Sizes and phase
 
-With 27 fF to ground on every node and the control nets at their extracted values, the schematic
-runs at 72.4 ps at tt, slower than the extracted core, because part of the drawn wiring couples to
-other nodes and to vring. Interpolating between the two schematic runs, about 20 fF to ground on
-every node would give the extracted period at tt. At slow_cold the extracted core stays above
-50 ps at the highest ring supply that the regulator gives at 1.08 V, so the lsb row cannot pass
-there on the extracted core. The stages must be sized against the extracted load, or the row made
-shorter, before the core replaces the schematic in the channel benches.
+The first sizing of the stage (in1, in3, in5 pull-ups 1.5, 2.1 and 2.7 um, enable 4.7 um) reached
+54.0 ps at slow_cold and 0.93 V on this layout. The input pairs, the enable pair and the en and enb
+drivers are therefore 1.7 times those sizes, with the input weights 1 : 1.4 : 1.8 kept, because
+trials with other weights lost the fundamental mode. The top code gives about 0.93 V at slow_cold,
+where the row phase_top_code requires at most 44 ps, so that mismatch and routing keep a margin to
+50 ps.
+
+The phase bench (benches/core_phase.py, signoff/mgro_core.toml) runs the free-running ring of
+benches/ring_period.sp on the extracted core with its nine latches, cnt_ls and the counter's first
+stages. At slow_cold it runs at 0.93 V. At tt and fast_hot it searches the supply of a 50 ps phase,
+as calibration would. The table below gives its results on the extracted core (`signoff run
+signoff/mgro_core.toml`, and `signoff sim` at tt 0.84 V and fast_hot 0.66 V), and those of the same
+bench on the extracted first core (one row, 8.2 um stages, nine shielded metal5 tracks and
+full-height stubs) at the same supplies for comparison.
+
+| Corner    | vring    | Phase   | Phase spread | Ring current | First core at that vring   |
+|-----------|----------|---------|--------------|--------------|----------------------------|
+| slow_cold | 0.930 V  | 43.0 ps | 5.2 ps       | 646 uA       | 70.3 ps, 360 uA            |
+| tt        | 0.776 V  | 50.1 ps | 18.7 ps      | 483 uA       |                            |
+| tt        | 0.840 V  | 40.0 ps | 9.2 ps       | 662 uA       | 62.9 ps, 380 uA            |
+| fast_hot  | 0.665 V  | 50.2 ps | 11.2 ps      | 439 uA       |                            |
+| fast_hot  | 0.660 V  | 51.2 ps | 12.1 ps      | 426 uA       | 77.5 ps, 253 uA            |
+
+The ring current at the top code of slow_cold rises from 360 uA to 646 uA, which the regulator's
+pass device must still deliver there. The current at tt and fast_hot is given at the supply of
+50 ps. At tt that supply falls from 0.84 V to 0.78 V, so the calibrated codes of the channel benches
+(benches/corner_code.inc) no longer hold for the drawn core. The free-running phases spread by
+18.7 ps at tt and 0.78 V, 0.37 LSB, against the 0.2 LSB that the budget allows for unequal phase
+widths (stretch row phase_spread).
+
+The frozen ring was measured at tt and 0.776 V by benches/freeze_sweep.py, which runs
+benches/ring_freeze.sp on the extracted core with its first freeze edge moved over 0.2 ns in steps
+of LSB/10 and places each node's crossing of vring/2 between two steps. The codes between the
+crossings of n6, n7, n8 and n0 are 0.68, 1.34 and 0.66 LSB wide, where the free-running phases are
+1.16, 0.88 and 1.10 LSB. A rising node is thus caught about 24 ps later than a falling one, and
+neighbouring codes differ by up to 0.68 LSB, against the 0.2 LSB of the budget. The sweep reads the
+frozen nodes 0.37 ns to 0.57 ns after the freeze edge, and slow_cold and fast_hot were not run.

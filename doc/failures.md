@@ -49,3 +49,48 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 1. The first chan deck that brought its state in through the pins read vring 7 mV low at the hit, and it kept drifting by 10 mV over a 50 ns conversion (tt, schematic). The reset pulse clears the code register to 32, which the string sees until the switched logic leaves reset, and both rings stay parked for that time. Fix: the deck starts the select's output nets on the working code, the release edges come at 0.3 and 1.0 ns, and vring starts low by the rise measured in a first run, so that it is at its settled value when the dummy ring starts. A residual drift remained with the regulator of that time, whose gate network settles with a tail of about 250 ns.
 2. The wake bench released pd 0.1 ns after the stop pulse began to fall, while stop was still above the gate's threshold, so it made an early gated edge and ready rose one stop edge before the late case. The same overlap explains the earlier finding that ready rose on the 12th stop edge instead of the 13th gated edge. Fix: the release comes after the falling edge has ended.
 3. A command bench that exits non-zero loses every figure it printed, so a wake run with no valid code gave no ready margin either. Fix: wake.py prints what it measured and leaves out wake_ns, whose row then fails as not measured.
+4. ngspice cuts trtol to 1 in any deck with XSPICE A devices, which the co-simulated readout brings into every whole-channel deck. Setting it back to 7 (`set xtrtol=7`) halved the run time of a chan conversion (93 s to 47 s for the 2 ns interval at tt, rejected time points 317 to 35), but moved the codes at tt by 4 to 7 LSB: 553, 688, 823, 939 and 1075 against 549, 683, 818, 933 and 1068 for 30, 37, 44, 50 and 57 ns (chan.sp at tt, schematic, one run each). That is far over the 0.1 LSB that a solver option may move a code, so the decks keep ngspice's own setting.
+
+## 6 Ring layout
+
+The runs named here are the phase bench (ring_period) on the extracted core at slow_cold and 0.93 V.
+
+1. The first drawn core carried 27 fF of wiring a node and ran at 70.3 ps. Nine shielded metal5 tracks ran the whole 74 um row, and four metal4 stubs a node spanned the whole 18 um bus, so 15 fF of each node went to the shields and rails. Fix: the bus moved into the stage gap and the stubs went (entries 2 and 3).
+2. A bus of nine fixed lanes over the stages, without shields, spread the phases from 24 ps to 93 ps. Each lane couples 8 fF to its neighbours, the nodes two phases before and after; the lead neighbour speeds a node up and the lag neighbour holds it back. The end lanes had only one of them, so n0 was slow and n7 fast, and the error ran on round the ring. Fix: lanes that rotate one step a place, so that every node has both neighbours over the same length (spread 30 ps, then 5 ps after entry 4).
+3. Neither widening the rotating lanes from 0.55 um to 1.1 um (61.6 ps and 60.9 ps) nor moving them into the stage gap, where the inputs land without stubs (61.9 ps), moved the phase much, because the neighbour coupling, which costs about a third of the same capacitance to ground, fell only as the ground part rose. The length of the row set the wiring. Fix: each stage drawn as one diffusion strip with one-finger inputs, 5.1 um wide instead of 8.2 um, which gave 54.0 ps.
+4. Stronger in5 or weaker in1 devices than the weights 1 : 1.4 : 1.8 made the ring run at 220 ps to 280 ps with crossings out of order, a mode other than the fundamental one. Fix: all stage devices and the en and enb drivers scaled together, 1.7 times, which gives 43.0 ps at 646 uA against 360 uA before.
+5. The out landing of a stage is a via stack with pads on metal3 and metal5, and the first lane of the next place on the other layer started 0.19 um from it. Fix: the jogs start 0.4 um past the stack.
+
+## 7 Mismatch
+
+1. The phase bench read the phase widths in the third period after the ring left park, while a start-up disturbance was still dying out. It gave a spread of 18.7 ps at tt, 5.2 ps at slow_cold and 11.2 ps at fast_hot, where long runs settle at 13.5 ps, 1.5 ps and 2.8 ps (ring_period on the extracted core, 12 ns, without mismatch). Fix: the widths are taken in the sixth period, which is within 0.2 ps of the settled values, and the deck ends at 8 ns instead of 40 ns, because nothing after the seventh rise of n0 was measured.
+2. The latch offset search lost its bracket after the first step. A vector made by let belongs to the plot of the analysis before it, and the next tran opens a new plot where it is no longer found. Fix: the bracket and the trial value are kept in shell variables (set).
+3. A search that loaded the circuit again for every step (alterparam and reset) cost about 6 s of CPU a sample. Fix: alter on the input source, which keeps the circuit and its mismatch draw, and a 10 ps time step, which moved one of six offsets by one search step (0.16 mV) against a 2 ps step. A sample now costs about 1 s.
+4. A ±40 mV search range left two of 30 latch samples out of range, since the offset sigma is about 18 mV. Fix: ±100 mV in 10 steps of 0.2 mV.
+5. With mismatch the ring's phase widths spread by 8 to 56 ps (8 seeds a corner, extracted), far over the 0.2 LSB that the plan allows for unequal phase widths. The per-stage delays, the mean of a node's rising and falling phase, spread by only 3 to 12 ps. Most of the spread is a split between the rising and the falling crossing of each node at vring/2 (9 to 10 ps rms at tt and fast_hot, 4 ps at slow_cold), which mismatch moves strongly at the low overdrive of 0.67 to 0.78 V. Not fixed; listed in signoff/pending.
+
+## 8 Front-end wake-up
+
+These come from fe_wake runs on the schematics of bias, fe and disc.
+
+1. The start mask opened 442 to 739 ns after pd release, because the fe bias and the threshold string settled late and the RC mask timer had to cover slow_cold. Three causes stood out. nbias took 80 ns to charge its 2 pF of mirror gates from 10 uA. vg sat 4 to 5 mV off while boosted and then settled with the 200 ns of the unboosted vg network. The threshold string charged Cref through the 32 kOhm replica from its power-down level, with 85 ns a time constant. Fix: a start-up kick on nbias, a matched boost, and a clamp and preset of the threshold (entries 2 to 5).
+2. The boost replica held vg 4 to 5 mV low, since the series switch in the drain of the boost reference set its drain 50 mV below that of Mreference. A matching 1 um switch in the main path then dropped 70 mV against 30 mV for the wide one and turned the error around. Fix: no switch in either drain; the boost reference is turned off at its gate, which is parted from nbias and grounded.
+3. Opening the drain of the boost reference at the boost end drove it into triode, and its channel charge pulled nbias down by 10 mV just as the filter bypass opened, which left ntail 1 to 2 mV off for the 290 ns of Rfilter. Fix: entry 2, with the gate link opened before the gate is grounded.
+4. Presetting the threshold to the fe output held the comparator at balance. stage2 toggled, kicked nbias through Mtail2 and moved the fe output by 10 to 20 mV in a loop. Fix: the preset goes to tap2, 5 mV below the clamped baseline.
+5. A vg replica four times stronger settled vg after the boost within 50 ns but closed a loop at about 16 MHz (vg, input, fe output, comparator, nbias, pbias) that rang at fast_hot with 2 mV on the fe output. Two units rang less but doubled the jitter estimate (noise bench, 53 to 105 ps at tt, 72 to 143 ps at fast_hot). Fix: one unit as before, and a boost that lasts until vg is within 1 mV.
+6. The charge of the filter bypass left ntail 0.3 to 0.7 mV off, and every 0.1 mV on ntail moves the threshold by about 0.8 mV at fast_hot. A slow gate edge on the bypass did not help, because its resistance is already far above Rfilter's share while the gate passes threshold. Fix: a 2 um bypass with a 0.9 um dummy on ntail, within 0.6 mV over the corners.
+7. RC timers and current timers fed from a 0.5 um mirror device both spread 1.73 times from fast_hot to slow_cold, while the settling spreads less. Fix: timers that charge their capacitors at 2.5 uA from a diode fed by a whole mirror unit, which spread 1.4 times.
+8. At slow_cold a single photoelectron 5 ns after the mask was missed whenever the threshold sat 1.5 mV further from the baseline than its settled value. The settled margin there is 8.2 mV (5 mV of code 2 and 3.1 mV of replica error) against a 14.7 mV pulse, and the threshold is kicked 1.7 mV by the pulse. Fix: the boost ends later at slow_cold, so vg leaves the boost within 1 mV. The small margin at slow_cold itself stays.
+9. The larger boost mirrors raised the power-down current of fe at fast_hot from 76 nA to 281 nA (fe_pd). Fix: a header of their own and a stacked timer reference, 114 nA. A header a third as wide leaked 85 nA but set vg 2 mV low during the boost, which failed the mask margin at fast_hot. Shorter-channel logic gates were not the cause (0.2 um gates saved 2 nA). fe, disc and bias together stay 62 nA above the 134 nA of before at fast_hot.
+
+## 9 Ring-supply regulator
+
+1. A 10 pF feed-forward capacitor from vring to the tap made vring creep for 800 ns after wake-up at slow_cold (reg_wake), because the capacitor charges through the tap tree, some 20 kOhm of 1 um switches at 1.08 V and -20 C. While vring ramped, the tap ran ahead of the string's division and the loop held vring low. Fix: 1 pF, which settles in 270 ns.
+2. A lower gate resistance (8 to 12 kOhm, zero at 1.3 to 2.5 MHz) cut vring's noise at tt from 170 uV to 106 to 126 uV, but left 53 to 62 deg at the parked load. Mirrors of 2 to 3 um length and 16 um tree switches lowered the margin further, to 47.5 deg at fast_hot and code 63. Not kept, so the regulator's jitter share stays above 10 ps (see signoff/pending).
+3. With 10 pF of feed-forward and 16 um switches the margin came back to 70 deg, but an 8 kOhm network needs 15 pF, which starts from vdd after power-down. The amplifier's 40 uA took about 150 ns to pull it down, and vring settled in 620 ns at slow_cold. The gate network's capacitor must stay small while it starts from vdd.
+4. The noise deck's bisection fell back to source stepping on every operating point (about 11 s each) once a parked mgro_core was in the deck. Fix: the ring's supply and control sources sit at 0 V outside its own runs.
+5. The ring's current, averaged between rising edges, failed at code 0 at slow_cold (fewer than four periods in 13 ns), and ngspice kept the previous code's value. Fix: an average over a fixed 20 ns window.
+6. At slow_cold the noise deck's bisection failed its operating points and fell back on transient ones for over 20 minutes. The ring-supply regulator in the same deck sat in dropout, because its ring conductance started at 1 mS to 0 V (0.9 mA) before the ring was measured. Fix: the conductance starts at 1 nS.
+5. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck, whether or not the select's outputs started on the working code. chan.py accepts a run whose transient start finished. Not yet fixed.
+6. With the same merge the 2 ns and 9 ns chan conversions at tt read valid low and code 4095, although the ring started about 1.9 ns after the SiPM pulse and started was high at capture (chan at tt, extracted core, waveform run of the 9 ns deck). The longer conversions read 261, 532, 921 and 1058 for 16, 30, 50 and 57 ns. The cause is not found; the linearity rows stay listed.
+7. The wake deck released pd 0.35 ns after the stop pulse began its fall, which at slow_cold still made an early gated edge through the pin's 50 Ohm and the pd inverter. Fix: the release comes 2 ns after the falling edge. In that run ready still rose on the 5th gated edge, not the plan's 7th (ready_count in signoff/pending).
