@@ -63,7 +63,7 @@ xrefhi  vring ref 0 rppd w=0.5e-6 l=77e-6 m=1 b=0
 xreflo  ref   0   0 rppd w=0.5e-6 l=77e-6 m=1 b=0
 
 * dummy ring started from a running pattern
-.ic v(d0)=0 v(d1)=0.8 v(d2)=0 v(d3)=0.8 v(d4)=0 v(d5)=0.8 v(d6)=0 v(d7)=0.8 v(d8)=0
+.ic v(d0)=0 v(d1)=0.8 v(d2)=0 v(d3)=0.8 v(d4)=0 v(d5)=0 v(d6)=0.8 v(d7)=0 v(d8)=0.8
 
 .control
 set num_threads=1

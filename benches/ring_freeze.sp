@@ -315,10 +315,10 @@ let park_err[1] = abs(pk1 - vring_avg)*1e3
 let park_err[2] = abs(pk2 - 0)*1e3
 let park_err[3] = abs(pk3 - vring_avg)*1e3
 let park_err[4] = abs(pk4 - 0)*1e3
-let park_err[5] = abs(pk5 - vring_avg)*1e3
-let park_err[6] = abs(pk6 - 0)*1e3
-let park_err[7] = abs(pk7 - vring_avg)*1e3
-let park_err[8] = abs(pk8 - 0)*1e3
+let park_err[5] = abs(pk5 - 0)*1e3
+let park_err[6] = abs(pk6 - vring_avg)*1e3
+let park_err[7] = abs(pk7 - 0)*1e3
+let park_err[8] = abs(pk8 - vring_avg)*1e3
 let park_err_mv = vecmax(park_err)
 
 * frozen values at the first freeze, for the record

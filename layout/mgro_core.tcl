@@ -66,6 +66,10 @@ device MNTD     0.80  0.13 1
 # finds its three loads at the same offsets (+2, +3, +4 places, counted round
 # the ring).
 set order {0 7 5 3 1 8 6 4 2}
+
+# Parked value of n0 to n8: the fundamental mode as n5 begins to rise, so the
+# first pulse of n0, which clocks the counter, has its full width
+set start_pattern {0 1 0 1 0 0 1 0 1}
 set spread 4
 
 # ---------------------------------------------------------------------------
@@ -452,7 +456,7 @@ proc tap {name shift} {
 # ---------------------------------------------------------------------------
 
 proc core {} {
-    global order column size out_x stage_pitch stage_width track bus_bottom bus_pitch spread park_high_y park_low_y
+    global order column size out_x stage_pitch stage_width track bus_bottom bus_pitch spread park_high_y park_low_y start_pattern
     global p_top p_bottom n_bottom vss_rail
     global tap_gate tap_n_top tap_vss_rail load_gate load_p_top tap_vdd_rail
     global drive_vss_rail drive_n_top drive_gate drive_p_bottom drive_vdd_rail
@@ -476,10 +480,11 @@ proc core {} {
         getcell $cell child 0 0
         identify XT$k
 
-        # stage parity: park_highb to vdd or parkb, park_low to park or vss
+        # start pattern: park_highb to vdd or parkb, park_low to park or vss
         set fx [gate_x [expr {$x + $column(F)}] 0]
-        set high [expr {$k % 2 == 0 ? $track(vdd) : $track(parkb)}]
-        set low [expr {$k % 2 == 0 ? $track(park) : $track(vss)}]
+        set parked_low [expr {[lindex $start_pattern $k] == 0}]
+        set high [expr {$parked_low ? $track(vdd) : $track(parkb)}]
+        set low [expr {$parked_low ? $track(park) : $track(vss)}]
         foreach {y1 y2} [list $park_high_y $high $park_low_y $low] {
             rect metal1 [expr {$fx - 0.15}] [expr {min($y1, $y2) - 0.18}] [expr {$fx + 0.15}] [expr {max($y1, $y2) + 0.18}]
             trackvia $fx $y2

@@ -20,8 +20,9 @@ module readout #(
 );
 
     // phase decode
-    // Odd nodes are inverted so that the park pattern reads all zeros; the
-    // population count then gives the phase and tolerates a single bubble.
+    // Odd nodes are inverted so that the ring's state just before n0 rises
+    // reads all zeros; the population count then gives the phase and
+    // tolerates a single bubble. The ring parks in phase 14.
     localparam logic [8:0] ODD_NODES = 9'b010101010;
 
     logic [8:0] aligned;
@@ -60,7 +61,9 @@ module readout #(
     logic [12:0] raw_code;
     logic [3:0]  captures;
 
-    assign raw_code = 13'(periods) * 13'd18 + 13'(phase) - 13'd18;
+    // The ring starts in phase 14, four phases before the first rise of n0,
+    // so a hit right at the stop edge reads 14.
+    assign raw_code = 13'(periods) * 13'd18 + 13'(phase);
 
     always_ff @(posedge capture or negedge rst_n) begin
         if (!rst_n) begin

@@ -94,6 +94,11 @@ TAP_SHIFT = (0.45, 1.3)
 TAP_BUFFER = (0.4, 0.8)
 TAP_DRIVER = (1.6, 0.8)
 
+# Start pattern: the fundamental mode's state as n5 begins to rise. A static start compresses the
+# wavefront's first few phases, so n0, which clocks the counter, rises four phases later with a
+# first pulse of full width.
+START_PATTERN = (0, 1, 0, 1, 0, 0, 1, 0, 1)
+
 
 def core(folder):
     sheet = Sheet("mgro_core", "nine-stage multi-path gated ring", GENERATOR, folder)
@@ -104,11 +109,10 @@ def core(folder):
 
     sheet.text(-800, -2000, "ring, stage k fed from n(k-1), n(k-3) and n(k-5)")
     for k in range(9):
-        # start pattern n(k) = k mod 2
-        even = k % 2 == 0
+        low = START_PATTERN[k] == 0
         nets = {"in1": f"n{(k - 1) % 9}", "in3": f"n{(k - 3) % 9}", "in5": f"n{(k - 5) % 9}",
                 "en": "en_ring", "enb": "enb_ring", "park": "park_ring", "parkb": "parkb_ring",
-                "park_low": "park_ring" if even else "vss", "park_highb": "vdd" if even else "parkb_ring",
+                "park_low": "park_ring" if low else "vss", "park_highb": "vdd" if low else "parkb_ring",
                 "out": f"n{k}", "vring": "vring", "vss": "vss"}
         sheet.inst("mgro_stage.sym", f"XS{k}", -800 + 500 * (k % 3), -1900 + 300 * (k // 3), nets)
 

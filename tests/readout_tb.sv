@@ -36,12 +36,15 @@ module readout_tb;
         return aligned ^ ODD_NODES;
     endfunction
 
+    // edges of n0 since the start in phase 14
+    localparam int START = 14;
+
     function automatic int rises_at(int lsb);
-        return (lsb + 17) / 18;
+        return (lsb + 17) / 18 - 1;
     endfunction
 
     function automatic int falls_at(int lsb);
-        return (lsb + 8) / 18;
+        return (lsb + 8) / 18 - 1;
     endfunction
 
     task automatic convert(input logic [8:0] word, input int periods, input logic half_bit,
@@ -63,7 +66,7 @@ module readout_tb;
     endtask
 
     initial begin
-        convert(word_at(0), 0, 1'b0, 1'b1, 1'b0);
+        convert(word_at(START), 0, 1'b0, 1'b1, 1'b0);
         if ((^{code, valid, ready}) === 1'bx) begin
             failures++;
             $display("FAIL reset: outputs unknown in reset (code %b valid %b ready %b)", code, valid, ready);
@@ -84,7 +87,7 @@ module readout_tb;
         end
 
         // every code of the range with a consistent count
-        for (int lsb = 0; lsb <= 2286; lsb++) begin
+        for (int lsb = START; lsb <= 2304; lsb++) begin
             convert(word_at(lsb), rises_at(lsb), 1'(falls_at(lsb)), 1'b1, 1'b0);
             expect_code("range", lsb, 1'b1);
         end
@@ -113,8 +116,8 @@ module readout_tb;
         end
 
         // no hit, overflow
-        convert(word_at(0), 0, 1'b0, 1'b0, 1'b0);
-        expect_code("empty period", 0, 1'b0);
+        convert(word_at(START), 0, 1'b0, 1'b0, 1'b0);
+        expect_code("empty period", START, 1'b0);
         convert(word_at(500), rises_at(500), 1'(falls_at(500)), 1'b0, 1'b0);
         expect_code("hit in dead time", 500, 1'b0);
         convert(word_at(300), rises_at(300), 1'(falls_at(300)), 1'b1, 1'b1);

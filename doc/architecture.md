@@ -84,8 +84,13 @@ The ring is parked between conversions. After the stop edge freezes it, the sens
 the frozen phase, and park then drives every node to the start pattern through weak devices until
 the next hit. A frozen ring on floating nodes creeps forward by leakage, by some 0.3 V/us on a node
 at 85 C and fast process, so its phase cannot be carried over to the next conversion. The start
-pattern is n_k = k mod 2 with the wavefront at n0, one state of the fundamental mode, so every
-conversion starts in that mode from phase 0.
+pattern (n0 to n8 = 0 1 0 1 0 0 1 0 1) is the state of the fundamental mode as n5 begins to rise,
+phase 14, so every conversion starts in that mode and a ring stopped at its start reads code 14. A
+static start is not a steady state of the multi-path ring: the three nodes at the wavefront flip
+almost together, and the first pulse on the next node is some 25 % short. With the wavefront at n5,
+n0 rises four phases after the start with a first pulse of full width, so the tap path to the
+counter sees no short pulse. The readout's code is 18 times the count of n0's rises plus the
+phase read by the latches.
 
 The dummy ring is a second mgro_core with the same loads. Its enable is the main enable inverted,
 and it is parked while the main ring runs, so the load changes hands at the hit and again at the
