@@ -112,6 +112,11 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 set num_threads=1
 option klu
 
+* 1 TOhm from every node to ground, 1.2 pA at most, lets gmin stepping find the
+* operating point; without it the slow_cold conversions failed even ngspice's
+* transient start.
+option rshunt=1e12
+
 * first run: only the supply's rise while both rings are parked
 if $&offset_run
   save v(vring) v(xdut.xana.en_dummy)

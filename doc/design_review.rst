@@ -124,7 +124,7 @@ rules are in the plan and the parts stand in signoff/pending.
    * - M7
      - The park pattern is not a steady state of the multi-path ring, so the start jumps by 2 to 3 phases.
      - moderate
-     - Already handled for linearity, since the jump is the same for every conversion and drops out of the endpoint line. The model carries it as a start delay when it is built.
+     - Right, and worse than a fixed offset on the drawn core: the first pulse of n0 came out 340 ps wide against 450 ps and the tap path to the counter swallowed it, so short conversions read invalid (failure 10.2). The park pattern now holds the ring in phase 14 with the wavefront at n5, so n0's first pulse has its full width; the start jump that remains is the same for every conversion and drops out of the endpoint line.
    * - N1
      - The cnt_ls input loads n0 alone.
      - minor

@@ -31,7 +31,7 @@ device MNPARK   0.15  0.13 1
 # node taps, unchanged: about 3 percent of the node load
 device MPT      0.45  0.13 1
 device MNT      0.45  0.13 1
-device MPS      0.45  0.13 1
+device MPS      0.30  0.13 1
 device MNS      1.30  0.13 1
 
 # en and enb drivers 1.7 times the first sizing, as their load is
@@ -57,8 +57,8 @@ device MNPARKB2 0.30  0.13 1
 # level shift and tap driver of n0
 device MPTP     2.00  0.13 1
 device MNTK     0.30  0.13 1
-device MPTB     0.40  0.13 1
-device MNTB     0.80  0.13 1
+device MPTB     0.60  0.13 1
+device MNTB     0.60  0.13 1
 device MPTD     1.60  0.13 1
 device MNTD     0.80  0.13 1
 

@@ -90,8 +90,8 @@ DRIVER_NOTES = {
 TAP_FIRST = (0.45, 0.45)
 
 # tap of n0: ratioed level shift to vdd and the wire driver (um)
-TAP_SHIFT = (0.45, 1.3)
-TAP_BUFFER = (0.4, 0.8)
+TAP_SHIFT = (0.3, 1.3)
+TAP_BUFFER = (0.6, 0.6)
 TAP_DRIVER = (1.6, 0.8)
 
 # Start pattern: the fundamental mode's state as n5 begins to rise. A static start compresses the
@@ -163,15 +163,15 @@ def core(folder):
     sheet.mos("p", "MPTP", -800, 1600, d="tap_limit", g="park_ring", s="vdd", b="vdd", w=2.0, l=L_MIN,
               note="off while parked, wide so that it adds little to MPTS")
     sheet.mos("p", "MPTS", -800, 1700, d="tap_side", g="tap_mid0", s="tap_limit", b="vdd", w=TAP_SHIFT[0],
-              l=L_MIN, note="weak, MNTS wins with 0.65 V at fast_hot and 1.32 V")
+              l=L_MIN, note="minimum, so tap_side falls fast enough at fast_hot to keep a low pulse of 210 ps")
     sheet.mos("n", "MNTS", -800, 1850, d="tap_side", g="tap_mid0", s="vss", b="vss", w=TAP_SHIFT[1], l=L_MIN,
               note="pulls tap_side down at 0.65 V and slow_cold")
     sheet.mos("n", "MNTK", -500, 1850, d="tap_side", g="park_ring", s="vss", b="vss", w=0.3, l=L_MIN,
               note="holds tap_side low while parked")
     sheet.mos("p", "MPTB", -200, 1700, d="tap_buffer", g="tap_side", s="vdd", b="vdd", w=TAP_BUFFER[0], l=L_MIN,
-              note="narrow: tap_side rises slowly through MPTS")
+              note="mid threshold: the ratioed fall at fast_hot and the weak rise at slow_cold balance")
     sheet.mos("n", "MNTB", -200, 1850, d="tap_buffer", g="tap_side", s="vss", b="vss", w=TAP_BUFFER[1], l=L_MIN,
-              note="wide, low threshold catches the weak tap_side rise")
+              note="as MPTB")
     sheet.mos("p", "MPTD", 200, 1700, d="tap", g="tap_buffer", s="vdd", b="vdd", w=TAP_DRIVER[0], l=L_MIN,
               note="10 fF of wire and the cnt_ls input in about 60 ps")
     sheet.mos("n", "MNTD", 200, 1850, d="tap", g="tap_buffer", s="vss", b="vss", w=TAP_DRIVER[1], l=L_MIN,

@@ -91,6 +91,11 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 4. The noise deck's bisection fell back to source stepping on every operating point (about 11 s each) once a parked mgro_core was in the deck. Fix: the ring's supply and control sources sit at 0 V outside its own runs.
 5. The ring's current, averaged between rising edges, failed at code 0 at slow_cold (fewer than four periods in 13 ns), and ngspice kept the previous code's value. Fix: an average over a fixed 20 ns window.
 6. At slow_cold the noise deck's bisection failed its operating points and fell back on transient ones for over 20 minutes. The ring-supply regulator in the same deck sat in dropout, because its ring conductance started at 1 mS to 0 V (0.9 mA) before the ring was measured. Fix: the conductance starts at 1 nS.
-5. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck, whether or not the select's outputs started on the working code. chan.py accepts a run whose transient start finished. Not yet fixed.
-6. With the same merge the 2 ns and 9 ns chan conversions at tt read valid low and code 4095, although the ring started about 1.9 ns after the SiPM pulse and started was high at capture (chan at tt, extracted core, waveform run of the 9 ns deck). The longer conversions read 261, 532, 921 and 1058 for 16, 30, 50 and 57 ns. The cause is not found; the linearity rows stay listed.
-7. The wake deck released pd 0.35 ns after the stop pulse began its fall, which at slow_cold still made an early gated edge through the pin's 50 Ohm and the pd inverter. Fix: the release comes 2 ns after the falling edge. In that run ready still rose on the 5th gated edge, not the plan's 7th (ready_count in signoff/pending).
+
+## 10 Whole channel after the merge
+
+1. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck, whether or not the select's outputs started on the working code. chan.py accepts a run whose transient start finished. Not yet fixed.
+2. With the same merge the 2 ns and 9 ns chan conversions at tt read valid low and code 4095. The ring started from its park pattern with the wavefront at n0, and a static start is not a steady state of the multi-path ring: n0, n1 and n2 flipped within 5 ps of each other, and the first pulse of n0 lasted 340 ps against 450 ps in steady running (extracted core at tt and 0.77 V, start from park with ideal en). The tap path to the counter, a ratioed level shift with about 380 ps of delay, swallowed that pulse, so the count was one low and the 2 ns code came out negative. Fix: the ring parks in the state of phase 14, with the wavefront at n5, so n0 rises four phases after the start with a first pulse of 525 ps, and the readout reads the code as 18 periods plus the phase. The 2 ns and 9 ns conversions at tt then read valid (chan at tt, extracted core).
+3. The wake deck released pd 0.35 ns after the stop pulse began its fall, which at slow_cold still made an early gated edge through the pin's 50 Ohm and the pd inverter. Fix: the release comes 2 ns after the falling edge. In that run ready still rose on the 5th gated edge, not the plan's 7th (ready_count in signoff/pending).
+4. At fast_hot (1.32 V, vring 0.661 V) the ratioed level shift of the tap path fell in 570 ps and rose in 215 ps, so the taps' low pulses were 95 ps wide and the counter missed the first one: every interval of 9 ns or more read one period (18 LSB) low, and the line was 14.9 LSB off (chan at fast_hot, extracted core). Fix: the level shift's pull-up is 0.3 um wide against 1.3 um for its pull-down, and the tap buffer is 0.6 um on both sides; in ring-only start decks on the extracted core the narrowest tap pulse is then at least 210 ps at tt, slow_cold and fast_hot.
+5. At slow_cold every chan conversion's operating point failed gmin and source stepping and ngspice's transient start. Fix: a 1 TOhm shunt from every node to ground (option rshunt, 1.2 pA at most), with which dynamic gmin stepping finds it in about 25 s.
