@@ -33,7 +33,7 @@ FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|\berror\b|\bfa
                      r"interrupted", re.IGNORECASE)
 # A deck may end its run on a stop condition; ngspice reports that as an interruption,
 # sometimes with a stale message of its time-step control in between.
-STOPPED = re.compile(r"^\d+ : condition met: stop +when [^\n]*\n\s*doAnalyses: [^\n]*\n"
+STOPPED = re.compile(r"^\d+ *: condition met: stop +when [^\n]*\n\s*doAnalyses: [^\n]*\n"
                      r"\s*tran simulation interrupted\n", re.MULTILINE)
 
 

@@ -6,7 +6,9 @@ fe wake bench
 * chip's bias mirror driving ibias, as in the macro. The first run has no
 * hit, so every rising edge of hit is a false start. Its last 50 ns give the
 * settled values. The second run puts a single photon 5 ns after the mask
-* opens, which must give exactly one hit.
+* opens, which must give exactly one hit. The third puts 20 photons 10 ns
+* before it, so the comparator is still high when the mask opens, and 20 more
+* 50 ns after it. Only the second may give a hit.
 *
 * fe_settle_ns   out stays within one threshold step (2.5 mV) of its settled
 *                value
@@ -19,10 +21,13 @@ fe wake bench
 * mask_margin_ns mask_open_ns minus the later of fe_settle_ns and
 *                ref_settle_ns, must be positive
 * open_margin_mv out minus ref when the mask opens
+* overlap_edges  rising edges of hit in the third run
+* overlap_late_ns  its first rising edge after the second hit
 * Times are from pd release.
 
 .param release = 50n
 .param hit_at  = 10u
+.param hit2_at = 10u
 .param pe      = 1
 
 .include $ROOT/benches/chip.inc
@@ -40,7 +45,7 @@ xchip    ibias vchip chip_bias
 xregunit vdd nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 xbias  ibias nbias pd pdb vdd 0 bias
-xsipm  in sipm amp={pe} start={hit_at}
+xsipm  in sipm amp={pe} start={hit_at} start2={hit2_at}
 xfe    in out vg ntail nbias pd pdb vdd 0 fe
 xdisc  out vg nbias ntail 0 0 0 thr1 0 hit pd pdb vdd 0 disc
 xinv   hitb hit vdd 0 sg13g2_inv_1
@@ -48,12 +53,14 @@ xnand  gated hit hitb vdd 0 sg13g2_nand2_1
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(out) v(xdisc.tap0) v(xdisc.ref) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xfe.boost) v(xfe.pbias) v(xdisc.presetting) v(xdisc.clamping)
+save v(vdd) v(pd) v(out) v(xdisc.stage2) v(xdisc.tap0) v(xdisc.ref) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdisc.armed) v(xfe.boost) v(xfe.pbias) v(xdisc.presetting) v(xdisc.clamping)
 
 * ---------------------------------------------------------------------------
 * No hit: settling, mask and false starts
 * ---------------------------------------------------------------------------
-tran 0.5n 3.05u
+* A 0.5 ns step moved the threshold's tail by 0.1 mV, about 9 ns of its settling
+* at fast_hot, so the step is 0.1 ns.
+tran 0.1n 3.05u
 meas tran supply     avg v(vdd)           from=0 to=40n
 meas tran release    when v(pd)='supply/2' fall=1
 meas tran out_end    avg v(out)           from=3.0u to=3.05u
@@ -118,9 +125,15 @@ wrdata wake.txt v(out) v(xdisc.tap0) v(vg) v(in) v(nbias) v(ntail) v(hit) v(xdis
 * ---------------------------------------------------------------------------
 let first_hit = t_open + 5n
 let stop_at = first_hit + 60n
+let overlap_hit = t_open - 10n
+let overlap_hit2 = t_open + 50n
+let overlap_stop = t_open + 110n
 let half = supply/2
 set first_hit = $&first_hit
 set stop_at = $&stop_at
+set overlap_hit = $&overlap_hit
+set overlap_hit2 = $&overlap_hit2
+set overlap_stop = $&overlap_stop
 set half = $&half
 alterparam hit_at = $first_hit
 reset
@@ -148,5 +161,36 @@ wrdata hit.txt v(out) v(xdisc.ref) v(hit) v(xdisc.armed)
 let first_hit_delay_ns = 1e9*(t_hit - t_cross)
 echo "first_hit_edges = $&first_hit_edges"
 echo "first_hit_delay_ns = $&first_hit_delay_ns"
+
+* ---------------------------------------------------------------------------
+* 20 photons 10 ns before the mask opens and 50 ns after it
+* ---------------------------------------------------------------------------
+alterparam hit_at = $overlap_hit
+alterparam hit2_at = $overlap_hit2
+alterparam pe = 20
+reset
+tran 0.1n $overlap_stop
+let level = v(hit)
+let points = length(level)
+let edges = 0
+let high = 0
+let index = 0
+while index < points
+  if level[index] > $half
+    if high = 0
+      let edges = edges + 1
+    end
+    let high = 1
+  else
+    let high = 0
+  end
+  let index = index + 1
+end
+let overlap_edges = edges
+meas tran t_late when v(hit)=$half rise=1
+let overlap_late_ns = 1e9*(t_late - $overlap_hit2)
+wrdata overlap.txt v(out) v(xdisc.ref) v(hit) v(xdisc.armed) v(xdisc.stage2)
+echo "overlap_edges = $&overlap_edges"
+echo "overlap_late_ns = $&overlap_late_ns"
 .endc
 .end

@@ -19,7 +19,7 @@ import chanfit  # noqa: E402
 BAND = 0.01
 HIT_BEFORE_EDGE_NS = 30.0
 START_WINDOW_NS = 5.0
-WAVES = ("v(vring)", "v(ready)", "v(valid)", "v(xdut.xana.run)")
+WAVES = ("v(vring)", "v(ready)", "v(valid)", "v(xdut.xana.run)", "v(xdut.xana.stop_gated)")
 
 
 class WakeError(Exception):
@@ -85,8 +85,16 @@ def false_starts(starts, hits):
     return sum(1 for start in starts if not any(0 <= start - hit <= START_WINDOW_NS for hit in hits))
 
 
+def edges_until(edges, moment):
+    """How many of EDGES come at or before MOMENT."""
+    return sum(1 for edge in edges if edge <= moment)
+
+
 def judge(waves, reference, release_ns, first_ns, period_ns, vdd):
     """The wake figures, as printed lines, and the reason that the row cannot be judged (or None)."""
+    for name in WAVES:
+        if name not in waves:
+            raise WakeError(f"the wake deck did not write {name}")
     times = [t * 1e9 for t in waves["time"]]
     level = vdd / 2
     end_error = 100.0 * (waves["v(vring)"][-1] - reference) / reference
@@ -97,6 +105,7 @@ def judge(waves, reference, release_ns, first_ns, period_ns, vdd):
     ready = rises(times, waves["v(ready)"], level, release_ns)
     valid = rises(times, waves["v(valid)"], level, release_ns)
     starts = rises(times, waves["v(xdut.xana.run)"], level, release_ns)
+    gated = rises(times, waves["v(xdut.xana.stop_gated)"], level)
     hits = [first_ns + k * period_ns - HIT_BEFORE_EDGE_NS for k in range(1, 64)
             if first_ns + k * period_ns - HIT_BEFORE_EDGE_NS < times[-1]]
 
@@ -111,12 +120,14 @@ def judge(waves, reference, release_ns, first_ns, period_ns, vdd):
         lines.append(f"settled_ns = {settled - release_ns:.2f}")
     if ready:
         lines.append(f"ready_ns = {ready[0] - release_ns:.2f}")
+        lines.append(f"ready_edge = {edges_until(gated, ready[0])}")
         if settled is not None:
             lines.append(f"ready_margin_ns = {ready[0] - settled:.2f}")
     else:
         missing = missing or "ready did not rise within the run"
     if valid:
         lines.append(f"valid_ns = {valid[0] - release_ns:.2f}")
+        lines.append(f"valid_edge = {edges_until(gated, valid[0])}")
         if settled is not None:
             lines.append(f"wake_ns = {max(settled, valid[0]) - release_ns:.2f}")
     else:
@@ -158,9 +169,6 @@ def main(argv=None):
             if name not in printed:
                 raise WakeError(f"the wake deck did not print {name}")
         waves = read_waves(os.path.join(folder, "wake.txt"))
-        for name in WAVES:
-            if name not in waves:
-                raise WakeError(f"the wake deck did not write {name}")
         lines, missing = judge(waves, reference, printed["release_ns"], printed["first_ns"],
                                printed["period_ns"], vdd)
     except (OSError, chan.RunError, chanfit.FitError, WakeError) as error:

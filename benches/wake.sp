@@ -8,18 +8,21 @@ wake bench
 * release makes no early gated edge, and the first gated edge comes half a
 * period later. The switched logic leaves reset on the second gated edge, the
 * readout is ready on its fifth capture (the seventh gated edge), and the
-* first valid code would come on the eighth. A hit comes 30 ns before every
-* stop edge after release. The run ends when valid rises, or at the 10th edge
-* without a valid code. vring, ready, valid and run are written out for
-* benches/wake.py.
+* first valid code comes on the eighth. A hit comes 30 ns before every stop
+* edge after release. The run ends when valid rises, or at the 9th edge
+* without a valid code. vring, ready, valid, run and the gated stop clock are
+* written out for benches/wake.py.
 
 .param period  = 66.26n
-.param first   = 10n
+* The clock starts high and falls at 0.5 ns, so the run spends almost no time in
+* power-down. first is the rising edge before it, and the edges after release
+* come at first + k period.
+.param first   = {0.4n - period/2}
 * 2 ns after the falling edge: at slow_cold a release 0.35 ns after it still
 * made an early gated edge, through the pin's source resistance and the pd
 * inverter's delay
 .param release = {first + period/2 + 2n}
-.param edges   = 10
+.param edges   = 9
 
 .param stop_time = {first + edges*period + 10n}
 .csparam t_stop = {stop_time}
@@ -77,7 +80,7 @@ vthr1    thr1     0 0
 vthr0    thr0     0 0
 
 * stop clock through 50 ohm
-vstop    stop_src 0 pulse(0 {vdd} {first} 100p 100p {period/2} {period})
+vstop    stop_src 0 pulse({vdd} 0 {first+period/2+0.1n} 100p 100p {period/2-0.2n} {period})
 rstop    stop_src stop 50
 
 * a hit 30 ns before every stop edge after release
@@ -108,12 +111,12 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 set num_threads=1
 option klu
 
-save v(vring) v(valid) v(ready) v(xdut.xana.run)
+save v(vring) v(valid) v(ready) v(xdut.xana.run) v(xdut.xana.stop_gated)
 stop when v(valid) > 0.8
 tran 50p $&t_stop
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(vring) v(ready) v(valid) v(xdut.xana.run)
+wrdata wake.txt v(vring) v(ready) v(valid) v(xdut.xana.run) v(xdut.xana.stop_gated)
 echo release_ns = $&release_ns
 echo first_ns = $&first_ns
 echo period_ns = $&period_ns

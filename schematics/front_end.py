@@ -418,11 +418,23 @@ def discriminator(folder):
               note="takes back the charge of Mclamp as it opens")
 
     # start mask
+    # A hit that is still high when the timer ends would pass as a late, cut-off start. armed is
+    # therefore a latch (an AOI21 with an inverter in its feedback) that sets only while stage2 is
+    # low and then holds through every later hit until power-down.
     wake_timer(sheet, -400, 6400, "masked", MASK_TIMER,
                "start mask, hit held low for about 50 ns after the clamp opens", prefix="mask",
                start="clamping")
-    sheet.mos("n", "Marmedn", 600, 6700, d="armed", g="masked", s="vss", b="vss", w=0.5, l=L_MIN)
-    sheet.mos("p", "Marmedp", 600, 6550, d="armed", g="masked", s="vdd", b="vdd", w=1, l=L_MIN)
+    sheet.text(1800, 6400, "arm latch, set by the mask end only while stage2 is low")
+    sheet.mos("p", "Marmedp", 1800, 6550, d="armedup", g="masked", s="vdd", b="vdd", w=1, l=L_MIN)
+    sheet.mos("p", "Marmedholdp", 2200, 6550, d="armed", g="armedb", s="armedup", b="vdd", w=1, l=L_MIN)
+    sheet.mos("p", "Marmedhitp", 2600, 6550, d="armed", g="stage2", s="armedup", b="vdd", w=0.3, l=L_MIN,
+              note="minimum load on stage2")
+    sheet.mos("n", "Marmedn", 1800, 6700, d="armed", g="masked", s="vss", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("n", "Marmedholdn", 2200, 6700, d="armed", g="armedb", s="armedhold", b="vss", w=0.5, l=L_MIN)
+    sheet.mos("n", "Marmedhitn", 2200, 6850, d="armedhold", g="stage2", s="vss", b="vss", w=0.3, l=L_MIN,
+              note="minimum load on stage2")
+    sheet.mos("p", "Marmedbp", 3200, 6550, d="armedb", g="armed", s="vdd", b="vdd", w=0.5, l=L_MIN)
+    sheet.mos("n", "Marmedbn", 3200, 6700, d="armedb", g="armed", s="vss", b="vss", w=0.3, l=L_MIN)
     return sheet
 
 

@@ -40,6 +40,24 @@ module cosim_tb;
             end
         end
 
+        // capture edges through the bridges' unknown band count once
+        in_bits[SUPPLY] = 1'b0;
+        in_bits[RESET_N] = 1'b0;
+        #10 in_bits[SUPPLY] = 1'bx;
+        #1 in_bits[SUPPLY] = 1'b1;
+        #10 in_bits[RESET_N] = 1'bx;
+        #1 in_bits[RESET_N] = 1'b1;
+        for (int k = 1; k <= READY; k++) begin
+            #5 in_bits[CAPTURE] = 1'bx;
+            #0.05 in_bits[CAPTURE] = 1'b1;
+            #5 in_bits[CAPTURE] = 1'bx;
+            #0.05 in_bits[CAPTURE] = 1'b0;
+            if (out_bits[0] !== (k == READY)) begin
+                failures++;
+                $display("FAIL unknown band: ready %b at capture %0d", out_bits[0], k);
+            end
+        end
+
         // power-up without reset: the worst state stays, ready is already high
         in_bits[SUPPLY] = 1'b0;
         #10 in_bits[SUPPLY] = 1'b1;

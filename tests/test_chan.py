@@ -159,6 +159,11 @@ class Failure(unittest.TestCase):
         stale = ("5 : condition met: stop  when v(valid) > 0.8\n"
                  "doAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n")
         self.assertIsNone(chan.failed(f"Circuit: x\n{stale}", 0))
+        # ngspice numbers the stop after the saves, and a number of two digits loses the space
+        numbered = ("10: condition met: stop  when v(valid) > 0.8\n"
+                    "doAnalyses: Too many iterations without convergence\ntran simulation interrupted\n")
+        self.assertIsNone(chan.failed(f"Circuit: x\n{numbered}", 0))
+        self.assertIsNotNone(chan.failed(f"Circuit: x\n{numbered}Error: no such vector\n", 0))
         self.assertIsNotNone(chan.failed("doAnalyses: Too many iterations without convergence\n"
                                          "tran simulation interrupted\n", 0))
         self.assertIsNotNone(chan.failed("Circuit: x\ntran simulation interrupted\n", 0))

@@ -15,15 +15,18 @@ import wake  # noqa: E402
 VDD = 1.2
 
 
-def waves(settle_tau_ns=50.0, start=0.75, ready_at=400.0, valid_at=470.0, starts=(), end=480.0):
-    """Synthetic waves at 0.1 ns: vring approaching 0.80 V from START, steps on ready and valid."""
+def waves(settle_tau_ns=50.0, start=0.75, ready_at=400.0, valid_at=470.0, starts=(), end=480.0,
+          gated=tuple(10.0 + k * 66.26 for k in range(1, 8))):
+    """Synthetic waves at 0.1 ns: vring approaching 0.80 V from START, steps on ready and valid,
+    and a gated stop clock high for 33 ns from each time in GATED."""
     times = [k * 0.1 for k in range(int(end * 10) + 1)]
     vring = [0.80 + (start - 0.80) * math.exp(-max(0.0, t - 10.1) / settle_tau_ns) for t in times]
     ready = [VDD if ready_at is not None and t >= ready_at else 0.0 for t in times]
     valid = [VDD if valid_at is not None and t >= valid_at else 0.0 for t in times]
     run = [VDD if any(s <= t < s + 20 for s in starts) else 0.0 for t in times]
+    stop = [VDD if any(g <= t < g + 33 for g in gated) else 0.0 for t in times]
     return {"time": [t * 1e-9 for t in times], "v(vring)": vring, "v(ready)": ready, "v(valid)": valid,
-            "v(xdut.xana.run)": run}
+            "v(xdut.xana.run)": run, "v(xdut.xana.stop_gated)": stop}
 
 
 def figures(lines):
@@ -103,6 +106,40 @@ class Judge(unittest.TestCase):
         # hits lie 30 ns before each edge at 10 + k 66.26 ns
         lines, _ = wake.judge(waves(starts=(47.0, 120.0)), 0.80, 10.1, 10.0, 66.26, VDD)
         self.assertEqual(figures(lines)["false_starts"], "1")
+
+
+class GatedEdges(unittest.TestCase):
+
+    def test_known_answer(self):
+        # gated edges at 10 + k 66.26 ns: five by 400 ns, six by 470 ns
+        result = figures(wake.judge(waves(), 0.80, 10.1, 10.0, 66.26, VDD)[0])
+        self.assertEqual(result["ready_edge"], "5")
+        self.assertEqual(result["valid_edge"], "6")
+
+    def test_edge_at_release_counts(self):
+        # a release while stop is high gives an early gated edge at the release itself
+        gated = (10.1,) + tuple(10.0 + k * 66.26 for k in range(1, 8))
+        result = figures(wake.judge(waves(gated=gated), 0.80, 10.1, 10.0, 66.26, VDD)[0])
+        self.assertEqual(result["ready_edge"], "6")
+
+    def test_ready_before_and_after_an_edge(self):
+        # ready 3 ns after the 6th edge counts it, 3 ns before it does not
+        sixth = 10.0 + 6 * 66.26
+        after = figures(wake.judge(waves(ready_at=sixth + 3.0), 0.80, 10.1, 10.0, 66.26, VDD)[0])
+        before = figures(wake.judge(waves(ready_at=sixth - 3.0), 0.80, 10.1, 10.0, 66.26, VDD)[0])
+        self.assertEqual(after["ready_edge"], "6")
+        self.assertEqual(before["ready_edge"], "5")
+
+    def test_no_ready_gives_no_count(self):
+        lines, missing = wake.judge(waves(ready_at=None), 0.80, 10.1, 10.0, 66.26, VDD)
+        self.assertNotIn("ready_edge", figures(lines))
+        self.assertIn("ready", missing)
+
+    def test_missing_clock_fails(self):
+        w = waves()
+        del w["v(xdut.xana.stop_gated)"]
+        with self.assertRaises(wake.WakeError):
+            wake.judge(w, 0.80, 10.1, 10.0, 66.26, VDD)
 
 
 class Files(unittest.TestCase):

@@ -23,8 +23,18 @@ module readout_cosim #(
     logic        valid;
     logic        ready;
 
+    // known levels
+    // The bridges report a level between in_low and in_high as unknown, and both
+    // 0 to x and x to 1 are rising edges in Verilog, so a slow capture edge counted
+    // twice. Each input keeps its last known level instead.
+    logic [21:0] known_bits = '0;
+
+    always @(in_bits)
+        for (int i = 0; i < 22; i++)
+            if (in_bits[i] === 1'b0 || in_bits[i] === 1'b1) known_bits[i] = in_bits[i];
+
     // ngspice lists the first node of a vector as its top bit
-    assign {supply_ok, capture, rst_n, phase_word, count, half, overflow, started} = in_bits;
+    assign {supply_ok, capture, rst_n, phase_word, count, half, overflow, started} = known_bits;
     assign out_bits = {code, valid, ready};
 
     // switched supply

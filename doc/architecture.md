@@ -260,7 +260,10 @@ threshold string alone would charge its 2 pF through the 32 kOhm replica for 450
 goes to tap2, the threshold of half a photoelectron, and not to the fe output, since a comparator
 held at balance toggles and kicks nbias. Other codes settle from tap2 through the tap tree after
 the preset, which fe_wake does not show. The start mask holds hit low until its own delay after the clamp has
-opened. Every step is timed by a capacitor charged at 2.5 uA from the bias mirror into a Schmitt
+opened. The end of the mask sets a latch (armed) only while the comparator's second stage is low,
+and armed then holds until power-down. A pulse that is still over the threshold when the mask
+ends is therefore dropped whole, instead of giving a late edge cut from its middle, and the next
+pulse is taken. Every step is timed by a capacitor charged at 2.5 uA from the bias mirror into a Schmitt
 trigger, so the delays follow the bias current rather than an RC product and spread by 1.4 times
 from fast_hot to slow_cold.
 
@@ -288,7 +291,9 @@ mask loses the first photon there.
 
 Each CI run of a deck must finish within 15 minutes on one thread, and the whole CI within
 30 minutes on 8 cores. The readout stays in d_cosim, the decoders are switch trees, and only
-measured nodes are saved.
+measured nodes are saved. The bridges into d_cosim report a level between their two thresholds as
+unknown, and Verilog takes both 0 to x and x to 1 as rising edges. The readout's wrapper therefore
+keeps the last known level of each input, so that a slow capture edge is counted once.
 
 ## 6 Verification
 
