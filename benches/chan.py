@@ -5,9 +5,11 @@
 """Whole channel at transistor level: one run of benches/chan.sp per interval, then the line.
 
 The ring supply is settled once, in chan_settle.sp (regulator with the dummy ring
-running), and every conversion starts from that state. A first run of the shortest
-interval measures how far vring rises while both rings are parked in the reset at the
-start of the deck; the conversions then start vring low by that much.
+running), and every conversion starts from that state. Two short runs of the shortest
+interval measure how far vring, the gate and the zero move while both rings are parked
+in the reset at the start of the deck; the conversions then start off their settled
+values by that much. The deck's operating point without its initial conditions, found
+once, is every later run's starting guess.
 """
 
 import argparse
@@ -48,12 +50,43 @@ class RunError(Exception):
     pass
 
 
+IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$")
+IC_NODE = re.compile(r"\bv\(([^()\s]+)\)\s*=")
+
+
+def nodesets(text, template):
+    """.nodeset lines from the node voltages that wrnodev wrote, leaving out the nodes that
+    TEMPLATE sets by .ic, since an initial condition holds them in the operating point."""
+    held = set()
+    for line in template.splitlines():
+        if line.lower().startswith(".ic"):
+            held.update(node.lower() for node in IC_NODE.findall(line))
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line)
+        if not match:
+            raise RunError(f"cannot read the operating point's line '{line}'")
+        node, value = match.groups()
+        try:
+            value = float(value)
+        except ValueError:
+            raise RunError(f"cannot read the operating point's line '{line}'") from None
+        if node.lower() not in held:
+            lines.append(f".nodeset v({node})={value!r}")
+    if not lines:
+        raise RunError("the operating point holds no node")
+    return lines
+
+
 def conversion_name(interval):
     return "c9" if interval == RANGE_NS else f"c{INTERVALS_NS.index(interval) + 1}"
 
 
-def assemble(template, title, header, netlist, stdcells, params):
-    """A runnable deck from a bench template: includes first, then PARAMS set on their .param lines."""
+def assemble(template, title, header, netlist, stdcells, params, extra=()):
+    """A runnable deck from a bench template: includes and EXTRA lines first, then PARAMS set on
+    their .param lines."""
     lines = template.replace("$ROOT", ROOT).splitlines()
     body = lines[1:]
     for name, value in params.items():
@@ -66,6 +99,7 @@ def assemble(template, title, header, netlist, stdcells, params):
     head = [title, f".include {header}", f".include {netlist}"]
     if stdcells:
         head.append(f".include {stdcells}")
+    head += list(extra)
     return "\n".join(head + body) + "\n"
 
 
@@ -129,33 +163,44 @@ def settled_state(text):
     return state
 
 
-def conversion_params(interval, state, offset=0.0):
-    params = {"interval": f"{interval}n", "vring_offset": f"{offset:.7f}"}
+def conversion_params(interval, state, offsets=None):
+    offsets = offsets or {}
+    params = {"interval": f"{interval}n"}
     params.update({f"{name}_settled": f"{state[name]:.6f}" for name in SETTLED})
+    params.update({f"{name}_offset": f"{offsets.get(name, 0.0):.7f}" for name in SETTLED})
     return params
 
 
-def start_offset(text, state):
-    """The vring offset that brings the ring supply to its settled value when the dummy ring starts."""
+def start_offsets(text, state, offsets=None):
+    """Offsets of vring, the gate and the zero that bring the ring supply to its settled state
+    when the dummy ring starts, from a run that started with OFFSETS."""
+    offsets = offsets or {}
     figures = chanfit.read_figures(text)
-    if "vring_start" not in figures:
-        raise chanfit.FitError("the first run did not print vring_start")
-    return state["vring"] - figures["vring_start"]
+    corrected = {}
+    for name in SETTLED:
+        if f"{name}_start" not in figures:
+            raise chanfit.FitError(f"the offset run did not print {name}_start")
+        corrected[name] = offsets.get(name, 0.0) + state[name] - figures[f"{name}_start"]
+    return corrected
 
 
-def supply_lines(texts, state, offset):
-    """Worst distance of vring from its settled value at the dummy's start and at the hit, and its span."""
-    worst = {"vring_start": 0.0, "vring_hit": 0.0, "vring_span": 0.0}
+def supply_lines(texts, state, offsets):
+    """Worst distance of vring and the gate from their settled values at the dummy's start, of
+    vring at the hit, and vring's span."""
+    worst = {"vring_start": 0.0, "gate_start": 0.0, "vring_hit": 0.0, "vring_span": 0.0}
     for text in texts:
         figures = chanfit.read_figures(text)
         for name in worst:
             if name not in figures:
                 raise chanfit.FitError(f"a conversion did not print {name}")
-            value = figures[name] if name == "vring_span" else figures[name] - state["vring"]
+            settled = state["gate"] if name == "gate_start" else state["vring"]
+            value = figures[name] if name == "vring_span" else figures[name] - settled
             worst[name] = max(worst[name], value, key=abs)
     return [f"settled_vring = {state['vring']:.5f}", f"settled_span_mv = {state['span'] * 1e3:.3f}",
-            f"vring_offset_mv = {offset * 1e3:.3f}",
+            f"vring_offset_mv = {offsets['vring'] * 1e3:.3f}",
+            f"gate_offset_mv = {offsets['gate'] * 1e3:.3f}",
             f"start_error_mv = {worst['vring_start'] * 1e3:.3f}",
+            f"gate_start_error_mv = {worst['gate_start'] * 1e3:.3f}",
             f"hit_error_mv = {worst['vring_hit'] * 1e3:.3f}",
             f"vring_span_mv = {worst['vring_span'] * 1e3:.3f}"]
 
@@ -224,17 +269,25 @@ def main(argv=None):
         template = handle.read()
 
     try:
+        first = min(INTERVALS_NS)
         with open(os.path.join(folder, "settle.sp"), "w", encoding="utf-8") as handle:
             handle.write(assemble(settle_template, "* chan settle", header, netlist, None, {}))
-        state = settled_state(run_decks(folder, ["settle"], 1)["settle"])
+        with open(os.path.join(folder, "start.sp"), "w", encoding="utf-8") as handle:
+            handle.write(assemble(template, "* chan operating point", header, netlist, stdcells,
+                                  {"op_run": "1"}))
+        state = settled_state(run_decks(folder, ["settle", "start"], args.jobs)["settle"])
+        with open(os.path.join(folder, "start.ic"), encoding="utf-8") as handle:
+            guess = nodesets(handle.read(), template)
 
-        first = min(INTERVALS_NS)
-        with open(os.path.join(folder, "offset.sp"), "w", encoding="utf-8") as handle:
-            params = conversion_params(first, state)
-            params["offset_run"] = "1"
-            handle.write(assemble(template, f"* chan {first} ns, start offset", header, netlist, stdcells,
-                                  params))
-        offset = start_offset(run_decks(folder, ["offset"], 1)["offset"], state)
+        # the excursion depends a little on where it starts, so a second run refines the offsets
+        offsets = {}
+        for name in ("offset", "offset2"):
+            with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
+                params = conversion_params(first, state, offsets)
+                params["offset_run"] = "1"
+                handle.write(assemble(template, f"* chan {first} ns, start offsets", header, netlist,
+                                      stdcells, params, guess))
+            offsets = start_offsets(run_decks(folder, [name], 1)[name], state, offsets)
 
         names = {}
         for interval in args.intervals:
@@ -243,11 +296,11 @@ def main(argv=None):
             names[name] = interval
             with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
                 handle.write(assemble(template, f"* chan {interval} ns", header, netlist, stdcells,
-                                      conversion_params(interval, state, offset)))
+                                      conversion_params(interval, state, offsets), guess))
         longest_first = sorted(names, key=lambda name: -names[name])
         texts = run_decks(folder, longest_first, args.jobs)
         collated = collate([(interval, texts[name]) for name, interval in names.items()])
-        supply = supply_lines([texts[name] for name in names], state, offset)
+        supply = supply_lines([texts[name] for name in names], state, offsets)
         if len(names) < len(INTERVALS_NS) + 1:
             print(collated + "\n".join(supply))
             return 0

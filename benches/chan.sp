@@ -4,25 +4,34 @@ chan bench
 * ---------------------------------------------------------------------------
 * The channel is brought to its armed state through its pins: a reset pulse,
 * two stop edges that release the switched logic, and one empty conversion
-* after which the readout is ready. The hit comes right after that
-* conversion's dead time, 6.66 ns after its stop edge, as it does for the
+* after which the readout is ready. From 16 ns up the hit comes right after
+* that conversion's dead time, 6.66 ns after its stop edge, as it does for the
 * longest interval at the fastest stop clock (63.66 ns less 57 ns), and the
 * next stop edge ends the interval.
 *
 * The ring supply starts from the end of chan_settle.sp. Both rings are parked
-* while the switched logic is held in reset, so the pass device charges the
-* decoupling for about a nanosecond before the dummy ring starts. vring_offset
-* starts vring low by that rise, so that vring is at its settled value when
-* the dummy ring starts; chan.py measures it in a first run.
+* while the switched logic is held in reset, and the string sees the cleared
+* register's code until then, so vring rises and the amplifier drives the gate
+* away for 1 to 3 ns before the dummy ring starts. vring, the gate and the gate
+* network's zero therefore start off their settled values by that excursion,
+* so that they are settled when the dummy ring starts; chan.py measures the
+* offsets in two short runs, the second from the first one's offsets.
 
 .param interval = 30n
 .param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30
 .param vring_offset = 0
+.param gate_offset = 0
+.param zero_offset = 0
 
-.param offset_run = 0
+.param offset_run = 0 op_run = 0
 .csparam offset_run = {offset_run}
+.csparam op_run = {op_run}
 
-.param hit = 9.86n
+* Short intervals start later, so that the stop edges stay 20 ns apart. The
+* sequence taps' RC sections recover about 5 ns after rearm at slow_cold, and
+* an edge before that clears stopped at once and leaves the ring running; the
+* stop clock itself keeps its edges 63.66 ns apart at least.
+.param hit = {max(9.86n, 23.2n - interval)}
 .param edge = {hit + interval}
 .param sample = {edge + 8n}
 .csparam t_hit = {hit}
@@ -98,11 +107,11 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 +    valid ready cal_done vring vdd 0 slicetimer
 
 * settled ring supply, its string already on the working code
-* The select's outputs held against the cleared register make ngspice find the
-* operating point only by its transient start, about a minute; without them
-* vring starts 17 mV low at the hit at tt instead of 7 mV.
-.ic v(vring)={vring_settled + vring_offset} v(xdut.xana.xreg.gate)={gate_settled}
-.ic v(xdut.xana.xreg.zero)={zero_settled}
+* The select's outputs are held against the cleared register, or vring is 30 mV
+* high at the hit at fast_hot. ngspice's warning, while it reads the deck, that
+* these nodes do not exist is wrong.
+.ic v(vring)={vring_settled + vring_offset} v(xdut.xana.xreg.gate)={gate_settled + gate_offset}
+.ic v(xdut.xana.xreg.zero)={zero_settled + zero_offset}
 .ic v(xdut.xana.vcode5)={bit5*vdd} v(xdut.xana.vcode4)={bit4*vdd} v(xdut.xana.vcode3)={bit3*vdd}
 .ic v(xdut.xana.vcode2)={bit2*vdd} v(xdut.xana.vcode1)={bit1*vdd} v(xdut.xana.vcode0)={bit0*vdd}
 
@@ -112,22 +121,35 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 set num_threads=1
 option klu
 
-* 1 TOhm from every node to ground, 1.2 pA at most, lets gmin stepping find the
-* operating point; without it the slow_cold conversions failed even ngspice's
-* transient start.
+* 1 TOhm from every node to ground, 1.2 pA at most. KLU can place a .nodeset
+* only on a node that has an element to ground, and the shunt gives every node
+* one.
 option rshunt=1e12
 
-* first run: only the supply's rise while both rings are parked
-if $&offset_run
-  save v(vring) v(xdut.xana.en_dummy)
-  tran 50p 5n
-  meas tran t_dummy when v(xdut.xana.en_dummy)=$&half rise=1
-  meas tran vring_start find v(vring) at=$&t_dummy
+* The operating point without the initial conditions is written out, and
+* chan.py gives it to every later run as .nodeset lines. With the initial
+* conditions ngspice found the operating point only by its transient start,
+* about a minute a run; from this guess it converges without stepping.
+if $&op_run
+  op
+  wrnodev start.ic
   rusage time
   quit
 end
 
-save v(vring) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9)
+* offset runs: only the supply's excursion while both rings are parked
+if $&offset_run
+  save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.xreg.zero) v(xdut.xana.en_dummy)
+  tran 50p 5n
+  meas tran t_dummy when v(xdut.xana.en_dummy)=$&half rise=1
+  meas tran vring_start find v(vring) at=$&t_dummy
+  meas tran gate_start find v(xdut.xana.xreg.gate) at=$&t_dummy
+  meas tran zero_start find v(xdut.xana.xreg.zero) at=$&t_dummy
+  rusage time
+  quit
+end
+
+save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9)
 + v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 50p $&t_end
 echo interval_ns = $&interval_ns
@@ -147,6 +169,7 @@ meas tran valid find v(valid) at=$&t_sample
 meas tran ready find v(ready) at=$&t_hit
 meas tran t_dummy when v(xdut.xana.en_dummy)=$&half rise=1
 meas tran vring_start find v(vring) at=$&t_dummy
+meas tran gate_start find v(xdut.xana.xreg.gate) at=$&t_dummy
 meas tran vring_hit find v(vring) at=$&t_hit
 meas tran vring_span pp v(vring) from=$&t_hit to=$&t_edge
 rusage time

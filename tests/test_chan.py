@@ -60,7 +60,8 @@ class Deck(unittest.TestCase):
 
     TEMPLATE = "\n".join(["chan bench", ".param interval = 30n",
                           ".param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30",
-                          ".param vring_offset = 0", ".include $ROOT/spice/reg.spice", ".end"])
+                          ".param vring_offset = 0", ".param gate_offset = 0", ".param zero_offset = 0",
+                          ".include $ROOT/spice/reg.spice", ".end"])
 
     def test_parameters_and_includes(self):
         state = {"vring": 0.7767938, "gate": 0.5997272, "zero": 0.6057141}
@@ -91,6 +92,36 @@ class Deck(unittest.TestCase):
         self.assertEqual(chan.conversion_name(chan.RANGE_NS), "c9")
 
 
+class Nodesets(unittest.TestCase):
+
+    TEMPLATE = ".ic v(vring)={vring_settled} v(xdut.xana.xreg.gate)={gate_settled}\n.end\n"
+    WRITTEN = ("* Intermediate Transient Solution\n* Circuit: t\n"
+               ".ic v(vring) = 0.742139\n.ic v(xdut.xana.xreg.gate) = 0.913\n"
+               ".ic v(xdut.xana.vcode0) = 5.04e-06\n.ic v(xdut.xana.n3) = 1.32\n")
+
+    def test_known_answer(self):
+        lines = chan.nodesets(self.WRITTEN, self.TEMPLATE)
+        self.assertEqual(lines, [".nodeset v(xdut.xana.vcode0)=5.04e-06", ".nodeset v(xdut.xana.n3)=1.32"])
+
+    def test_bench_deck_holds_its_supply(self):
+        with open(os.path.join(chan.HERE, "chan.sp"), encoding="utf-8") as handle:
+            lines = chan.nodesets(self.WRITTEN, handle.read())
+        self.assertEqual(lines, [".nodeset v(xdut.xana.n3)=1.32"])
+
+    def test_garbled_line_fails(self):
+        for line in (".ic v(xdut.xana.n3) = 1.3.2", ".ic v(xdut.xana.n3)", "v(n3) = 1"):
+            with self.assertRaises(chan.RunError):
+                chan.nodesets(self.WRITTEN + line + "\n", self.TEMPLATE)
+
+    def test_empty_fails(self):
+        with self.assertRaises(chan.RunError):
+            chan.nodesets("* Circuit: t\n", self.TEMPLATE)
+
+    def test_extra_lines_in_deck(self):
+        text = chan.assemble(Deck.TEMPLATE, "* t", "h", "n", None, {}, [".nodeset v(a)=1.0"])
+        self.assertEqual(text.splitlines()[3], ".nodeset v(a)=1.0")
+
+
 class Collate(unittest.TestCase):
 
     def run_log(self, interval, code, valid=True):
@@ -115,29 +146,48 @@ class Collate(unittest.TestCase):
 
 class Supply(unittest.TestCase):
 
-    STATE = {"vring": 0.7775, "gate": 0.6, "zero": 0.6, "span": 1e-5}
+    STATE = {"vring": 0.7775, "gate": 0.6, "zero": 0.55, "span": 1e-5}
+    OFFSETS = {"vring": -0.0023, "gate": 0.004, "zero": 0.0}
+    START = "vring_start = 0.7798\ngate_start = 0.62\nzero_start = 0.549\n"
 
-    def test_offset_known_answer(self):
-        offset = chan.start_offset("vring_start = 0.7798\n", self.STATE)
-        self.assertAlmostEqual(offset, -0.0023)
+    def test_offsets_known_answer(self):
+        offsets = chan.start_offsets(self.START, self.STATE)
+        self.assertAlmostEqual(offsets["vring"], -0.0023)
+        self.assertAlmostEqual(offsets["gate"], -0.02)
+        self.assertAlmostEqual(offsets["zero"], 0.001)
+
+    def test_offsets_refined_from_earlier_ones(self):
+        offsets = chan.start_offsets(self.START, self.STATE, {"vring": -0.001, "gate": -0.01, "zero": 0.0})
+        self.assertAlmostEqual(offsets["vring"], -0.0033)
+        self.assertAlmostEqual(offsets["gate"], -0.03)
+
+    def test_offset_params(self):
+        params = chan.conversion_params(9, self.STATE, self.OFFSETS)
+        self.assertEqual(params["gate_offset"], "0.0040000")
+        self.assertEqual(params["vring_offset"], "-0.0023000")
+        self.assertEqual(chan.conversion_params(9, self.STATE)["zero_offset"], "0.0000000")
 
     def test_offset_missing_fails(self):
-        with self.assertRaises(chanfit.FitError):
-            chan.start_offset("vring_hit = 0.7798\n", self.STATE)
+        for missing in ("vring_start", "gate_start", "zero_start"):
+            text = "\n".join(line for line in self.START.splitlines() if not line.startswith(missing))
+            with self.assertRaises(chanfit.FitError):
+                chan.start_offsets(text, self.STATE)
 
     def test_worst_either_order(self):
-        low = "vring_start = 0.7774\nvring_hit = 0.7770\nvring_span = 2e-4\n"
-        high = "vring_start = 0.7778\nvring_hit = 0.7776\nvring_span = 5e-4\n"
+        low = "vring_start = 0.7774\ngate_start = 0.603\nvring_hit = 0.7770\nvring_span = 2e-4\n"
+        high = "vring_start = 0.7778\ngate_start = 0.598\nvring_hit = 0.7776\nvring_span = 5e-4\n"
         for texts in ([low, high], [high, low]):
-            result = figures(chan.supply_lines(texts, self.STATE, -0.0023))
+            result = figures(chan.supply_lines(texts, self.STATE, self.OFFSETS))
             self.assertEqual(result["start_error_mv"], "0.300")
+            self.assertEqual(result["gate_start_error_mv"], "3.000")
             self.assertEqual(result["hit_error_mv"], "-0.500")
             self.assertEqual(result["vring_span_mv"], "0.500")
             self.assertEqual(result["vring_offset_mv"], "-2.300")
+            self.assertEqual(result["gate_offset_mv"], "4.000")
 
     def test_missing_figure_fails(self):
         with self.assertRaises(chanfit.FitError):
-            chan.supply_lines(["vring_start = 0.7774\nvring_span = 2e-4\n"], self.STATE, 0.0)
+            chan.supply_lines(["vring_start = 0.7774\nvring_span = 2e-4\n"], self.STATE, self.OFFSETS)
 
 
 class Failure(unittest.TestCase):

@@ -100,8 +100,8 @@ the switched logic is held in reset, so after power-down each starts from the pa
 The counter counts rising edges of n0 after cnt_ls. A stop can freeze n0 in mid-transition, so the
 counter and the latches can disagree by one period. The half bit toggles on the falling edge of n0,
 half a period away, and near the rising edge of n0 the readout uses it to correct the count. With
-R the corrected count and phi the phase index (1 to 18, where 18 is the park state), the code is
-18 (R - 1) + phi. The six coarse bits and the seventh bit from their carry count to 127 periods,
+R the corrected count and phi the phase index (1 to 18), the code is 18 R + phi, so a ring stopped
+at its start reads 14. The six coarse bits and the seventh bit from their carry count to 127 periods,
 and the carry of the seventh bit sets the sticky overflow bit. The gate records whether the ring
 was running when the stop edge came (started). The readout drives valid only when ready and
 started are true and overflow is false.
@@ -198,7 +198,7 @@ seven bits take 1.8 ns at ss, 1.08 V, -20 C after the last n0 edge), and park mu
 before rearm. The dead time must stay at or below 6.66 ns at every corner, so that with the stop
 clock at 15.4 MHz within 2 % (63.66 ns to 66.26 ns) an interval of 57 ns is always accepted. The
 longest accepted interval is about 60.3 ns, which is 1205 codes at 50 ps and 1255 at the 48 ps
-that the lsb row accepts, well inside the 2287 valid codes. A hit in the dead time is ignored. The
+that the lsb row accepts, well inside the valid codes 14 to 2304. A hit in the dead time is ignored. The
 counter is cleared from re-park to rearm, while the parked ring holds n0 low, so no reset is
 released at the hit and the first n0 edge cannot race it.
 

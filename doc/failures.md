@@ -94,8 +94,10 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 
 ## 10 Whole channel after the merge
 
-1. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck, whether or not the select's outputs started on the working code. chan.py accepts a run whose transient start finished. Not yet fixed.
+1. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck. The initial conditions that hold the settled supply and the select's outputs make the operating point hard to find, while the same deck without them converges by dynamic gmin stepping in about 13 s. Fix: a first run finds that operating point and writes it out (wrnodev), and every later run of the corner takes it as .nodeset lines, leaving out the nodes held by .ic. With a 1 TOhm shunt on every node (entry 5), which KLU needs to place a nodeset on any node, the runs then converge without stepping. The 2 ns conversion at fast_hot reads the same code (30) and vring at the hit within 0.1 uV of a run with neither the shunt nor the guess.
 2. With the same merge the 2 ns and 9 ns chan conversions at tt read valid low and code 4095. The ring started from its park pattern with the wavefront at n0, and a static start is not a steady state of the multi-path ring: n0, n1 and n2 flipped within 5 ps of each other, and the first pulse of n0 lasted 340 ps against 450 ps in steady running (extracted core at tt and 0.77 V, start from park with ideal en). The tap path to the counter, a ratioed level shift with about 380 ps of delay, swallowed that pulse, so the count was one low and the 2 ns code came out negative. Fix: the ring parks in the state of phase 14, with the wavefront at n5, so n0 rises four phases after the start with a first pulse of 525 ps, and the readout reads the code as 18 periods plus the phase. The 2 ns and 9 ns conversions at tt then read valid (chan at tt, extracted core).
 3. The wake deck released pd 0.35 ns after the stop pulse began its fall, which at slow_cold still made an early gated edge through the pin's 50 Ohm and the pd inverter. Fix: the release comes 2 ns after the falling edge. In that run ready still rose on the 5th gated edge, not the plan's 7th (ready_count in signoff/pending).
 4. At fast_hot (1.32 V, vring 0.661 V) the ratioed level shift of the tap path fell in 570 ps and rose in 215 ps, so the taps' low pulses were 95 ps wide and the counter missed the first one: every interval of 9 ns or more read one period (18 LSB) low, and the line was 14.9 LSB off (chan at fast_hot, extracted core). Fix: the level shift's pull-up is 0.3 um wide against 1.3 um for its pull-down, and the tap buffer is 0.6 um on both sides; in ring-only start decks on the extracted core the narrowest tap pulse is then at least 210 ps at tt, slow_cold and fast_hot.
-5. At slow_cold every chan conversion's operating point failed gmin and source stepping and ngspice's transient start. Fix: a 1 TOhm shunt from every node to ground (option rshunt, 1.2 pA at most), with which dynamic gmin stepping finds it in about 25 s.
+5. At slow_cold every chan conversion's operating point failed gmin and source stepping and ngspice's transient start. A 1 TOhm shunt from every node to ground (option rshunt, 1.2 pA at most) let dynamic gmin stepping find it in some runs but not in the first run of the 2 ns interval. Fix: the shunt together with the starting guess of entry 1.
+6. At slow_cold the 2 ns conversion read code 14 with valid low, with the ring running freely after the stop edge. The bench put every hit 6.66 ns after the empty conversion's stop edge, so the 2 ns interval ended 8.66 ns after it. The sequence taps' RC sections still discharged for about 5 ns after rearm, and the new stop edge met d6 and d4 high: stopped cleared itself at once, run stayed set and no capture came (waveform run of the 2 ns deck at slow_cold, extracted core). The stop clock keeps its edges at least 63.66 ns apart, so this is a bench fault. Fix: intervals under 16 ns start later, so that the stop edges stay 20 ns apart.
+7. At tt and slow_cold the conversions bowed by 2.1 and 3.2 LSB from the endpoint line, with vring 4.7 and 6.0 mV below its settled value at the hit and moving by 5 to 7 mV during a conversion (chan, extracted core). While the switched logic is held in reset at the start of each deck, both rings are parked and the string sees the cleared register's code 32, so the amplifier drove the gate 26 mV away at slow_cold within 3 ns, and the loop took its slow tail to come back. Fix: vring, the gate and the zero start off their settled values by the excursion that two short runs measure, so that the supply is settled when the dummy ring starts.
