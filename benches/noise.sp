@@ -4,14 +4,14 @@ noise bench
 * ---------------------------------------------------------------------------
 * An estimate from .noise, not a transient noise run. Every share is noise
 * integrated from 100 kHz, because slower noise acts as baseline wander or
-* as a drift of the calibrated LSB, and jitter_ps is the root sum of squares
-* of the shares at a 20 ns interval.
+* as a drift of the calibrated LSB. jitter_ps is the root sum of squares of
+* the shares at a 20 ns interval, and jitter_57ns_ps at 57 ns.
 *
 * Front end and discriminator: a DC current sunk from the input holds the
 * comparator at its decision point (stage2 at half supply). The noise at
 * stage1 there is divided by the stage1 slope of a pulse of one
-* photoelectron at the same point, 63 mV/ns at tt, 72 mV/ns at slow_cold
-* and 41 mV/ns at fast_hot (stage1_slope_mv_ns).
+* photoelectron at the same point (stage1_slope_mv_ns). noise_split.py
+* splits that share by block from each device's contribution.
 *
 * Ring supply: the regulator at the corner's own code with the vring/2
 * divider and the ring as a noiseless conductance equal to its measured
@@ -19,12 +19,14 @@ noise bench
 * over the interval (weight sinc^2(f T)) and S = d ln(LSB)/d ln(vring) is
 * measured on a free-running mgro_core 10 mV either side of vring.
 *
-* Ring: one mgro_stage with its output held at vring/2 and its inputs at the
-* balance point gives the output noise current S_i. Over an interval T the
-* stages add sqrt(S_i T/2) of charge noise to the edges, which the node
-* capacitance times the edge slope turns into time. The capacitance is the
-* ring's charge per period over 9 nodes and vring, so crowbar current makes
-* it, and the ring's share, an underestimate.
+* Ring: a second mgro_core has all nine nodes held at one voltage, so every
+* stage sees its own output on its inputs, and the voltage is swept to the
+* point where a node's stage carries no current. The noise current into n0
+* there, weighted by sinc^2(f T), is integrated to the charge noise that the
+* stages add over T, and the node capacitance times the edge slope turns it
+* into time. The capacitance is the ring's charge per period over 9 nodes
+* and vring, so crowbar current makes it, and the ring's share, an
+* underestimate.
 
 Vdd      vdd       0  {vdd}
 Vpd      pd        0  0
@@ -34,7 +36,9 @@ Ibias    0  ibias  10u
 Ihold    in  0  dc 0 ac 0
 
 xbias  ibias nbias pd pdb vdd 0 bias
-xsipm  in sipm amp=1 start=20n
+.param photoelectrons=1
+.csparam photoelectrons={photoelectrons}
+xsipm  in sipm amp={photoelectrons} start=20n
 xfe    in out vg ntail nbias pd pdb vdd 0 fe
 xdisc  out vg nbias ntail 0 0 0 thr1 0 hit pd pdb vdd 0 disc
 xinv   hitb hit vdd 0 sg13g2_inv_1
@@ -43,7 +47,7 @@ xnand  gated hit hitb vdd 0 sg13g2_nand2_1
 * ring supply at the own code
 .include $ROOT/spice/reg.spice
 .include $ROOT/benches/corner_code.inc
-.param vprobe=0 ringvdd=0 slope=1n vfloor=0 vstage=0.8 vbalance=0.4
+.param vprobe=0 ringvdd=0 slope=1n vfloor=0 vheld=0 heldvdd=0
 vreference reference 0 dc 0.40 ac 0
 rreference reference vref 10k
 vcode5 vcode5 0 {vdd*bit5}
@@ -70,15 +74,22 @@ ven    en    0 pwl(0 0 2n 0 2.1n {ringvdd})
 venb   enb   0 pwl(0 {ringvdd} 2n {ringvdd} 2.1n 0)
 xring en enb park parkb n0 n1 n2 n3 n4 n5 n6 n7 n8 tap ring_supply ring_vdd 0 mgro_core
 
-* one stage held at its balance point
-vstage  stage_supply 0 {vstage}
-vinputs inputs 0 dc {vbalance} ac 0
-vhold   held 0 {vstage/2}
-hsense  sense 0 vhold 1
-xstage  inputs inputs inputs vdd 0 0 vdd 0 vdd held stage_supply 0 mgro_stage
+* second core with every node held
+* Nodes n1 to n8 sit on the held net itself and n0 reaches it through a 0 V
+* source, so that source carries the current of n0's own stage alone.
+vheld_supply held_supply 0 {vheld}
+vheld_vdd    held_vdd    0 {heldvdd}
+vheld_node   held        0 dc 0 ac 0
+vnode0       held        m0 0
+hsense       sense       0 vnode0 1
+xheld held_vdd 0 0 held_vdd m0 held held held held held held held held held_tap held_supply held_vdd 0 mgro_core
 
 .control
 set num_threads=1
+
+* Operating points go straight to source stepping. gmin stepping fails on
+* this deck after about 25 s an attempt, while source stepping converges in 2 s.
+option gminsteps=0
 
 * decision point by bisection on the held current
 set low = 0
@@ -103,9 +114,11 @@ set balance = $&v(xdisc.stage1)
 set level = $&v(out)
 echo "held_ua = $&held_ua"
 
-* noise at the decision point
-noise v(xdisc.stage1) ihold dec 20 100k 10g
+* noise at the decision point, each device's share written for noise_split.py
+noise v(xdisc.stage1) ihold dec 20 100k 10g 1
 set stage1_noise = $&onoise_total
+set filetype = ascii
+write noise_split.raw
 noise v(out) ihold dec 20 100k 10g
 set out_noise = $&onoise_total
 
@@ -123,15 +136,16 @@ let stage1_noise_mv = 1000*$stage1_noise
 let out_noise_mv = 1000*$out_noise
 let out_slope_mv_ns = 1e-6*out_slope
 let fe_disc_jitter_ps = 1e12*$stage1_noise/stage1_slope
-let fe_jitter_ps = 1e12*$out_noise/out_slope
+let out_jitter_ps = 1e12*$out_noise/out_slope
 let stage1_slope_mv_ns = 1e-6*stage1_slope
 set fe_disc = $&fe_disc_jitter_ps
+echo "photoelectrons = $&photoelectrons"
 echo "stage1_noise_mv = $&stage1_noise_mv"
 echo "stage1_slope_mv_ns = $&stage1_slope_mv_ns"
 echo "out_noise_mv = $&out_noise_mv"
 echo "out_slope_mv_ns = $&out_slope_mv_ns"
 echo "fe_disc_jitter_ps = $&fe_disc_jitter_ps"
-echo "fe_jitter_ps = $&fe_jitter_ps"
+echo "out_jitter_ps = $&out_jitter_ps"
 
 * vring at the own code
 save all
@@ -211,7 +225,6 @@ let frequency_lower = frequency[0,$before_last]
 let width = frequency_upper - frequency_lower
 let vring_noise_uv = 1e6*sqrt(length(width)*mean(width*(density_upper + density_lower)/2))
 echo "vring_noise_uv = $&vring_noise_uv"
-set reg_20 = 0
 foreach interval 20 57
   let upper_x = pi*frequency_upper*$interval*1e-9
   let lower_x = pi*frequency_lower*$interval*1e-9
@@ -224,40 +237,55 @@ foreach interval 20 57
   echo "reg_jitter_{$interval}ns_ps = $&share_ps"
   if $interval = 20
     set reg_20 = $&share_ps
+  else
+    set reg_57 = $&share_ps
   end
 end
 
-* stage balance point by bisection, then its output noise current
-alterparam vstage = $supply
+* held core's balance point, then the noise current into n0
+alterparam vheld = $supply
+alterparam heldvdd = $vdd_value
 reset
-set low = 0
-set high = $supply
-repeat 24
-  let middle = ($low + $high)/2
-  set middle = $&middle
-  alter vinputs dc = $middle
-  op
-  if i(vhold) < 0
-    set high = $middle
-  else
-    set low = $middle
-  end
-end
-noise v(sense) vinputs lin 2 99meg 100meg
+save vnode0#branch
+dc vheld_node 0 $supply 2m
+meas dc node_balance when i(vnode0)=0
+set node_balance = $&node_balance
+echo "node_balance_v = $node_balance"
+alter vheld_node dc = $node_balance
+save all
+noise v(sense) vheld_node dec 20 100k 10g
 setplot previous
-let current_density = onoise_spectrum[1]^2
-set current_density = $&current_density
+let frequency_points = length(frequency) - 1
+let before_last = frequency_points - 1
+set last_index = $&frequency_points
+set before_last = $&before_last
+let density = onoise_spectrum^2
+let density_upper = density[1,$last_index]
+let density_lower = density[0,$before_last]
+let frequency_upper = frequency[1,$last_index]
+let frequency_lower = frequency[0,$before_last]
+let width = frequency_upper - frequency_lower
 foreach interval 20 57
-  let share_ps = 1e12*sqrt($current_density*$interval*1e-9/2)/($node_f*$edge_rate)
+  let upper_x = pi*frequency_upper*$interval*1e-9
+  let lower_x = pi*frequency_lower*$interval*1e-9
+  let weight_upper = (sin(upper_x)/upper_x)^2
+  let weight_lower = (sin(lower_x)/lower_x)^2
+  let charge = $interval*1e-9*sqrt(length(width)*mean(width*(density_upper*weight_upper + density_lower*weight_lower)/2))
+  let share_ps = 1e12*charge/($node_f*$edge_rate)
   echo "ring_jitter_{$interval}ns_ps = $&share_ps"
   if $interval = 20
     set ring_20 = $&share_ps
+  else
+    set ring_57 = $&share_ps
   end
 end
 
-* all shares at 20 ns
+* all shares at 20 ns and 57 ns
+echo "jitter_ps and jitter_57ns_ps are an estimate from .noise, not a transient noise run"
 let jitter_ps = sqrt($fe_disc^2 + $reg_20^2 + $ring_20^2)
+let jitter_57ns_ps = sqrt($fe_disc^2 + $reg_57^2 + $ring_57^2)
 echo "jitter_ps = $&jitter_ps"
+echo "jitter_57ns_ps = $&jitter_57ns_ps"
 rusage time
 .endc
 .end
