@@ -10,8 +10,9 @@ noise bench
 * Front end and discriminator: a DC current sunk from the input holds the
 * comparator at its decision point (stage2 at half supply). The noise at
 * stage1 there is divided by the stage1 slope of a pulse of one
-* photoelectron at the same point (stage1_slope_mv_ns). noise_split.py
-* splits that share by block from each device's contribution.
+* photoelectron at the same point (stage1_slope_mv_ns). It moves the start
+* edge alone, so it is the same at 20 ns and 57 ns. noise_split.py splits
+* it by block from each device's contribution.
 *
 * Ring supply: the regulator at the corner's own code with the vring/2
 * divider and the ring as a noiseless conductance equal to its measured
@@ -87,34 +88,30 @@ xheld held_vdd 0 0 held_vdd m0 held held held held held held held held held_tap 
 .control
 set num_threads=1
 
-* Operating points go straight to source stepping. gmin stepping fails on
-* this deck after about 25 s an attempt, while source stepping converges in 2 s.
-option gminsteps=0
-
-* decision point by bisection on the held current
-set low = 0
-set high = 40e-6
-repeat 20
-  let middle = ($low + $high)/2
-  set middle = $&middle
-  alter ihold dc = $middle
-  op
-  if v(xdisc.stage2) < v(vdd)/2
-    set low = $middle
-  else
-    set high = $middle
-  end
-end
-let held = ($low + $high)/2
+* decision point by a coarse and a fine sweep of the held current
+* Each point of a sweep starts from the last one, so that only the first
+* needs an operating point of its own. At slow_cold a lone operating point at
+* 20 uA failed every method.
+save v(xdisc.stage2) v(xdisc.stage1) v(out) v(vdd)
+dc ihold 0 40u 0.25u
+let half = v(vdd)[0]/2
+set half = $&half
+meas dc coarse when v(xdisc.stage2)=$half cross=1
+let from = coarse - 0.5u
+let to = coarse + 0.5u
+dc ihold $&from $&to 5n
+meas dc held when v(xdisc.stage2)=$half cross=1
+meas dc stage1_held find v(xdisc.stage1) when v(xdisc.stage2)=$half cross=1
+meas dc out_held find v(out) when v(xdisc.stage2)=$half cross=1
 set held = $&held
+set balance = $&stage1_held
+set level = $&out_held
 alter ihold dc = $held
-op
 let held_ua = 1e6*$held
-set balance = $&v(xdisc.stage1)
-set level = $&v(out)
 echo "held_ua = $&held_ua"
 
 * noise at the decision point, each device's share written for noise_split.py
+save all
 noise v(xdisc.stage1) ihold dec 20 100k 10g 1
 set stage1_noise = $&onoise_total
 set filetype = ascii

@@ -19,9 +19,10 @@ BLOCKS   = ("fe", "disc", "bias", "sipm")
 SLOPE    = re.compile(r"^stage1_slope_mv_ns = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 TOTAL    = re.compile(r"^stage1_noise_mv = ([-+0-9.eE]+)\s*$", re.MULTILINE)
 
-# ngspice integrates every device's density on its own, so the devices add up
-# to the total only within a few per cent
-TOLERANCE = 0.05
+# The generators add up to onoise_total to rounding. ngspice's own device
+# totals integrate each device's summed density apart and miss it by a few
+# per cent, so they are never used.
+TOLERANCE = 1e-3
 LARGEST   = 6
 
 
@@ -83,27 +84,33 @@ def read_figure(pattern, text, name):
 # Devices and blocks
 # ---------------------------------------------------------------------------
 
-def device_totals(vectors):
-    """Output noise of each device, leaving out its single generators.
+def device_powers(vectors):
+    """Output noise power of each device, summed over its generators.
 
     ngspice names a device's total onoise_total_DEVICE and each of its generators
     onoise_total_DEVICE_GENERATOR, and device names hold underscores too. A
-    name is taken as a device when another name extends it by '_'. A generator
-    name can appear twice (PSP lists two flicker sources under one name), so the
-    generators are never summed.
+    name is taken as a device when another name extends it by '_', and each
+    generator goes to the longest such device. PSP lists its two flicker
+    generators under one name, so every entry of a name is added.
     """
-    values = {}
-    for name, value in vectors:
-        if not name.startswith(PREFIX):
-            continue
-        values.setdefault(name[len(PREFIX):], value)
-
+    entries = [(name[len(PREFIX):], value) for name, value in vectors if name.startswith(PREFIX)]
+    names = {name for name, _ in entries}
     devices = set()
-    for name in values:
+    for name in names:
         for position, character in enumerate(name):
-            if character == "_" and name[:position] in values:
+            if character == "_" and name[:position] in names:
                 devices.add(name[:position])
-    return {name: values[name] for name in devices}
+
+    powers = {device: 0.0 for device in devices}
+    for name, value in entries:
+        if name in devices:
+            continue
+        owners = [name[:position] for position in range(len(name) - 1, 0, -1)
+                  if name[position] == "_" and name[:position] in devices]
+        if not owners:
+            raise SplitError(f"noise generator {name} belongs to no device")
+        powers[owners[0]] += value * value
+    return powers
 
 
 def block_of(device):
@@ -116,22 +123,23 @@ def block_of(device):
 
 
 def split(vectors):
-    """Output noise of every block, the total it must add up to, and every device's."""
+    """Output noise of every block and of every device, and the total they add up to."""
     totals = [value for name, value in vectors if name == "onoise_total"]
     if not totals:
         raise SplitError("onoise_total is missing")
-    devices = device_totals(vectors)
+    devices = device_powers(vectors)
     if not devices:
         raise SplitError("no device noise in the raw file (was the noise run given points per summary?)")
 
     powers = {}
-    for device, value in devices.items():
+    for device, power in devices.items():
         block = block_of(device)
-        powers[block] = powers.get(block, 0.0) + value * value
+        powers[block] = powers.get(block, 0.0) + power
     summed = math.sqrt(sum(powers.values()))
     if abs(summed - totals[0]) > TOLERANCE * totals[0]:
-        raise SplitError(f"devices add up to {summed:.4g} V against a total of {totals[0]:.4g} V")
-    return {block: math.sqrt(power) for block, power in powers.items()}, totals[0], devices
+        raise SplitError(f"generators add up to {summed:.6g} V against a total of {totals[0]:.6g} V")
+    blocks = {block: math.sqrt(power) for block, power in powers.items()}
+    return blocks, totals[0], {device: math.sqrt(power) for device, power in devices.items()}
 
 
 def jitter(blocks, slope_mv_ns):

@@ -148,7 +148,7 @@ The loop is judged at each corner's own code and at codes 0 and 63. The ring is 
 its measured incremental conductance (dI/dV, about 3.7 times I/V) at half and twice its current,
 and the parked load is the vring/2 divider alone. Settling is measured with the ring's measured
 current against supply as the load. The schematic figures below come from the benches named, one
-corner a run.
+corner a run. The noise bench runs the extracted ring core, and S is measured on it.
 
 | Figure                                                     | tt       | slow_cold | fast_hot | Bench    |
 |------------------------------------------------------------|----------|-----------|----------|----------|
@@ -161,11 +161,10 @@ corner a run.
 | Settling within 1 % after pd release, code 63              | 223 ns   | 274 ns    | 190 ns   | reg_wake |
 | Settling within 1 mV after an 8-code step, worst           | 95 ns    | 121 ns    | 70 ns    | reg_step |
 | vring at code 63 with the ring running                     | 0.926 V  | 0.915 V   | 0.935 V  | reg_wake |
-| vring noise from 100 kHz, own code                         | 170 uV   | 146 uV    | 174 uV   | noise    |
-| S = d ln(LSB)/d ln(vring), own code                        | 2.93     | 2.82      | 2.51     | noise    |
-| Ring-supply jitter at 20 ns                                | 11.0 ps  | 8.4 ps    | 11.0 ps  | noise    |
-| Ring-supply jitter at 57 ns                                | 24.2 ps  | 20.2 ps   | 23.1 ps  | noise    |
-| Ring jitter at 20 ns                                       | 1.1 ps   | 0.5 ps    | 2.1 ps   | noise    |
+| vring noise from 100 kHz, own code                         | 177 uV   | 147 uV    | 187 uV   | noise    |
+| S = d ln(LSB)/d ln(vring), own code                        | 3.03     | 2.94      | 2.59     | noise    |
+| Ring-supply jitter at 20 ns                                | 11.5 ps  | 8.6 ps    | 11.7 ps  | noise    |
+| Ring-supply jitter at 57 ns                                | 24.6 ps  | 20.4 ps   | 23.6 ps  | noise    |
 
 At tt the regulator draws 0.34 mA of its own from vdd (0.16 mA of it through the string) and
 0.64 mA with the ring running at the own code, from an operating point of the schematic with the
@@ -321,11 +320,35 @@ and are listed below.
 The density bench sweeps the hit time over the range in steps of LSB/20, about 23 000
 conversions a sample, so that counting noise stays well below the 0.5 LSB of the dnl row. The
 noise bench gives an estimate from .noise, integrated from 100 kHz, as the root sum of three
-shares at a 20 ns interval. The front end and the discriminator share is the noise at the
-comparator's switching point over the slope of a one-photoelectron edge. The ring supply's share
-is T S v/V, where v is vring's noise averaged over the interval T and S = d ln(LSB)/d ln(vring) is
-measured on the running ring. The ring's own share is the output noise current of one stage held
-at its balance point, integrated over T, over the node charge rate of the running ring.
+shares at a 20 ns interval (jitter_ps) and at 57 ns (jitter_57ns_ps). The front end and the
+discriminator share is the noise at the comparator's switching point over the slope of a
+one-photoelectron edge. It moves the start edge alone, so it is the same at both intervals, and
+benches/noise_split.py splits it by block from the noise generators of each device. The ring
+supply's share is T S v/V, where v is vring's noise averaged over the interval T and
+S = d ln(LSB)/d ln(vring) is measured on the running ring. The ring's own share comes from a second
+extracted core whose nine nodes are held at the voltage where a stage carries no current, because
+the flat extraction holds no single stage. The noise current into one node, weighted by
+sinc^2(f T) and integrated, gives the charge noise over T, which is divided by the node charge
+rate of the running ring. The node capacitance is taken from the ring's charge per period, which
+includes crowbar current, so the ring's share is an underestimate.
+
+The shares below come from `signoff sim` of the noise bench, one corner a run, with the extracted
+ring core and the other blocks as schematics. The ring supply's shares are given in section 3.
+
+| Share                                       | tt       | slow_cold | fast_hot |
+|---------------------------------------------|----------|-----------|----------|
+| Front end and discriminator (fe_disc)       | 53.2 ps  | 50.6 ps   | 72.9 ps  |
+| of which fe                                 | 45.8 ps  | 44.4 ps   | 61.5 ps  |
+| of which disc                               | 23.9 ps  | 21.0 ps   | 35.4 ps  |
+| of which bias                               | 11.8 ps  | 11.2 ps   | 15.8 ps  |
+| of which SiPM model                         | 4.3 ps   | 4.7 ps    | 5.3 ps   |
+| Ring at 20 ns                               | 1.3 ps   | 0.5 ps    | 2.4 ps   |
+| Ring at 57 ns                               | 2.6 ps   | 1.0 ps    | 5.2 ps   |
+| Total at 20 ns (jitter_ps)                  | 54.4 ps  | 51.3 ps   | 73.9 ps  |
+| Total at 57 ns (jitter_57ns_ps)             | 58.7 ps  | 54.6 ps   | 76.8 ps  |
+
+The front end dominates, mostly through the chain that biases vg (Mreference, Mpdiode and Mpgate)
+and through Rfilter on ntail. The totals miss the 20 ps of the stretch row at every corner.
 
 The calibration code at each corner comes from a command bench that simulates the blocks at that
 corner and runs the controller around the model. Until the model exists, the code at each corner

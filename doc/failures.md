@@ -50,6 +50,9 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 2. The wake bench released pd 0.1 ns after the stop pulse began to fall, while stop was still above the gate's threshold, so it made an early gated edge and ready rose one stop edge before the late case. The same overlap explains the earlier finding that ready rose on the 12th stop edge instead of the 13th gated edge. Fix: the release comes after the falling edge has ended.
 3. A command bench that exits non-zero loses every figure it printed, so a wake run with no valid code gave no ready margin either. Fix: wake.py prints what it measured and leaves out wake_ns, whose row then fails as not measured.
 4. ngspice cuts trtol to 1 in any deck with XSPICE A devices, which the co-simulated readout brings into every whole-channel deck. Setting it back to 7 (`set xtrtol=7`) halved the run time of a chan conversion (93 s to 47 s for the 2 ns interval at tt, rejected time points 317 to 35), but moved the codes at tt by 4 to 7 LSB: 553, 688, 823, 939 and 1075 against 549, 683, 818, 933 and 1068 for 30, 37, 44, 50 and 57 ns (chan.sp at tt, schematic, one run each). That is far over the 0.1 LSB that a solver option may move a code, so the decks keep ngspice's own setting.
+5. Once mgro_core was simulated from its layout, the noise deck stopped at every corner, because it held one mgro_stage for the ring's share and the flat extraction holds no stage. Listing the schematic stage beside the core would have taken the ring's share from the schematic. Fix: a second extracted core with n1 to n8 on one held net and n0 behind a 0 V source, which carries the noise current of n0's own stage.
+6. At slow_cold the noise deck stopped on its first operating point, at 20 uA of held current in the bisection and at 0 uA in a sweep, once gmin stepping was skipped: source stepping and ngspice's transient start both failed (trouble with node ibias). Fix: the held current is swept (0 to 40 uA, then 1 uA around the crossing in 5 nA steps), so that only the first point needs an operating point of its own, and gmin stepping is allowed again, which finds that point in a few seconds. The runs take 4 to 6 CPU minutes a corner.
+7. The block split of the decision-point noise used the device totals that ngspice prints, which integrate each device's summed density apart and missed onoise_total by 1 to 2 % (noise bench at tt and slow_cold). Fix: each device's noise is the sum of its generators, both flicker entries of a PSP device included, which matches onoise_total to rounding.
 
 ## 6 Ring layout
 
