@@ -140,7 +140,7 @@ rules are in the plan and the parts stand in signoff/pending.
    * - N4
      - The noise method for the ring is not stated.
      - minor
-     - Still open. The noise bench covers fe and disc only; the ring share is missing and the jitter stretch row is unmet (signoff/pending).
+     - Fixed. The plan (section 6) states the ring's share: the noise current of one node of a second extracted core held at its balance point, over the node charge rate of the running ring. The noise bench prints it at 20 and 57 ns, 0.5 to 2.4 ps at 20 ns; the jitter stretch row stays unmet at 51 to 74 ps, mostly from the front end (signoff/pending).
 
 3 Second review of the plan
 ===========================
@@ -188,7 +188,7 @@ its severity, the fix and the test or run that covers it, with its result.
      - Ring-supply noise sets the single-shot error: 90 nV/sqrt(Hz) on vring at fast_hot, 26 to 35 ps rms at 20 ns, and no bench saw it.
      - serious
      - A 5 kOhm rsil string with 1 pF from vring to the tap, an 80 uA amplifier, and a soft start on the reference's own source resistance, with no resistor of its own in the loop.
-     - The noise bench prints vring's noise and its share at 20 and 57 ns with S measured at each corner, and noise.jitter_ps sums ring, regulator, front end and discriminator. Regulator share at 20 ns 11.0 ps (tt), 8.4 ps (slow_cold), 11.0 ps (fast_hot), schematic with the ring of that time: unmet by 1 ps at tt and fast_hot (reg_noise in signoff/pending).
+     - The noise bench prints vring's noise and its share at 20 and 57 ns with S measured at each corner, and noise.jitter_ps sums ring, regulator, front end and discriminator. Regulator share at 20 ns 11.5 ps (tt), 8.6 ps (slow_cold), 11.7 ps (fast_hot), with S and the ring's conductance from the extracted core: unmet by 1.5 to 1.7 ps at tt and fast_hot (reg_noise in signoff/pending).
    * - D2
      - The gate-network zero at 0.84 MHz leaves a 250 ns settling tail, so chan settled for 950 ns.
      - serious

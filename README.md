@@ -63,8 +63,11 @@ the schematics of the blocks with the extracted ring core, by the benches in ben
 The chan bench does not convert the short intervals at tt, its operating point fails at
 slow_cold, and at fast_hot its codes lie far off their line; before the regulator, the drawn core
 and the front end's wake-up were merged, the channel met the linearity row at every corner. The
-power deck's operating point did not converge within its time-out. The jitter estimate is not
-measured, because the noise deck needs the schematic of the ring stage. The rows lsb,
+power deck's operating point did not converge within its time-out. The jitter estimate was not
+measured in that run, because the noise deck then held a schematic ring stage that the extracted
+core does not contain. It now takes the ring's share from a second extracted core, and its runs
+by `signoff sim` at each corner (section 6 of the architecture document) give 51 to 74 ps at
+20 ns against the 20 ps of the stretch row. The rows lsb,
 model_agreement, dnl and inl wait for the controller and the model. Every one of these is listed
 in signoff/pending with its reason. phase_top_code is a row of signoff/mgro_core.toml.
 

@@ -171,10 +171,13 @@ At tt the regulator draws 0.34 mA of its own from vdd (0.16 mA of it through the
 ring as its measured conductance, which no bench of the project prints yet. Its vdd pin draws
 0.40 uA in power-down at fast_hot (reg_power, power-down part).
 At code 63 and slow_cold the pass device is near dropout, and vring sits 10 mV below its value
-at the parked load. The ring-supply jitter stays above the 10 ps that the noise budget allows it.
-Most of it is the amplifier's noise over the loop's crossover of 7 to 19 MHz. The kT/C of the 4 pF
-soft-start capacitor on the reference and the tap tree add about 55 uV each at tt. Lowering the
-gate network's gain to narrow the crossover lost phase margin below 60 deg.
+at the parked load. At tt and fast_hot the ring-supply jitter stays above the 10 ps that the noise budget allows it.
+Most of it is the amplifier's noise over the loop's crossover of 7 to 19 MHz. At tt the amplifier
+gives 153 uV of the 177 uV, 61 % of that power from its current mirrors and 39 % from its input
+pair, while the 10 kOhm reference source on the 4 pF soft-start capacitor adds 54 uV and the tap
+tree 66 uV (the noise deck's regulator part alone with the extracted ring's conductance, one .noise
+run with each generator's share, tt). Lowering the gate network's gain to narrow the crossover
+lost phase margin below 60 deg.
 
 ## 4 Conversion sequence
 
