@@ -234,7 +234,13 @@ and 28 stop periods after one below it, and the model's regulator carries that s
 
 Power must stay under 3 mW at the typical corner with the ring running. The planned split is fe
 0.5 mW, disc 0.4 mW, reg with the ring 1.0 mW (drawn core and 5 kOhm string), cnt_ls and counter 0.2 mW, latches, gate and logic
-0.1 mW and bias 0.1 mW, for 2.3 mW.
+0.1 mW and bias 0.1 mW, for 2.3 mW. The power bench measures 2.05 mW at tt on the whole
+channel with the extracted core (1.70 mA from vdd and 10.1 uA of bias current at 1.2 V), averaged
+over one stop period that holds a 30 ns conversion, with one of the two rings running at every
+instant. The 8 ns after the conversion's stop edge (re-park and counter clear) draw more than
+the same time after an empty conversion, which adds 42 uA to the average. The readout logic
+runs in d_cosim there, so only its output buffers are counted. The same bench gives 1.76 mW at
+slow_cold (1.08 V) and 2.32 mW at fast_hot (1.32 V).
 
 Power-down current must stay under 2 uA at 85 C, fast process, 1.32 V. The kit has no Liberty at
 that corner, so the budget comes from transistor-level runs: the always-on cells 0.3 uA, the

@@ -104,3 +104,9 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 5. At slow_cold every chan conversion's operating point failed gmin and source stepping and ngspice's transient start. A 1 TOhm shunt from every node to ground (option rshunt, 1.2 pA at most) let dynamic gmin stepping find it in some runs but not in the first run of the 2 ns interval. Fix: the shunt together with the starting guess of entry 1.
 6. At slow_cold the 2 ns conversion read code 14 with valid low, with the ring running freely after the stop edge. The bench put every hit 6.66 ns after the empty conversion's stop edge, so the 2 ns interval ended 8.66 ns after it. The sequence taps' RC sections still discharged for about 5 ns after rearm, and the new stop edge met d6 and d4 high: stopped cleared itself at once, run stayed set and no capture came (waveform run of the 2 ns deck at slow_cold, extracted core). The stop clock keeps its edges at least 63.66 ns apart, so this is a bench fault. Fix: intervals under 16 ns start later, so that the stop edges stay 20 ns apart.
 7. At tt and slow_cold the conversions bowed by 2.1 and 3.2 LSB from the endpoint line, with vring 4.7 and 6.0 mV below its settled value at the hit and moving by 5 to 7 mV during a conversion (chan, extracted core). While the switched logic is held in reset at the start of each deck, both rings are parked and the string sees the cleared register's code 32, so the amplifier drove the gate 26 mV away at slow_cold within 3 ns, and the loop took its slow tail to come back. Fix: vring, the gate and the zero start off their settled values by the excursion that two short runs measure, so that the supply is settled when the dummy ring starts.
+
+## 11 Power bench
+
+1. The power deck started the switched logic and the dummy ring by initial conditions on nodes inside the flip-flops of the reset hold and the gate. After the merge its operating point failed gmin and source stepping, and ngspice's transient start had not finished after 30 minutes at tt (CI run of commit eca704b). Fix: the channel comes up through its pins as in chan (a reset pulse, two release edges and an empty conversion), from the ring supply settled by chan_settle.sp.
+2. With that start, gmin and source stepping still failed on a singular matrix at the dummy ring's park_mid and at tap13 of the threshold string, and the operating point came only from ngspice's transient start, about a minute later. Fix: the 1 TOhm shunt of chan (option rshunt), with which dynamic gmin stepping completes (power at tt, extracted core).
+3. At fast_hot gmin and source stepping fail even with the shunt, on a singular matrix at nodes of the logic (a select mux of the always-on cells, clear_n, the half bit's clock), and with 10 GOhm shunts as well. ngspice's transient start finds the operating point in about a minute. Not fixed; power.py accepts a finished transient start as chan does, because the reset pulse that follows sets the logic and the bench checks that one conversion ran, that one ring ran at every instant and that vring stayed within 25 mV of its settled value.
