@@ -5,11 +5,11 @@
 """Whole channel at transistor level: one run of benches/chan.sp per interval, then the line.
 
 The ring supply is settled once, in chan_settle.sp (regulator with the dummy ring
-running), and every conversion starts from that state. Two short runs of the shortest
-interval measure how far vring, the gate and the zero move while both rings are parked
-in the reset at the start of the deck; the conversions then start off their settled
-values by that much. The deck's operating point without its initial conditions, found
-once, is every later run's starting guess.
+running), and every conversion starts from that state. Three short runs measure how far
+vring and the gate network's zero have moved by the earliest hit, after the reset at
+the start of the deck; the conversions then start off their settled values by that
+much. The deck's operating point without its initial conditions, found once, is every
+later run's starting guess.
 """
 
 import argparse
@@ -28,6 +28,8 @@ FASTEST_PERIOD_NS = 1e3 / (15.4 * 1.02)
 INTERVALS_NS = [2, 9, 16, 23, 30, 37, 44, 50]
 RANGE_NS = 57
 SETTLED = ("vring", "gate", "zero")
+SLOW = ("vring", "zero")
+OFFSET_RUNS = 3
 
 # ngspice ends some failed runs with exit status 0, so its log is read too. A
 # singular matrix during gmin stepping is only a warning and is not matched.
@@ -167,40 +169,42 @@ def conversion_params(interval, state, offsets=None):
     offsets = offsets or {}
     params = {"interval": f"{interval}n"}
     params.update({f"{name}_settled": f"{state[name]:.6f}" for name in SETTLED})
-    params.update({f"{name}_offset": f"{offsets.get(name, 0.0):.7f}" for name in SETTLED})
+    params.update({f"{name}_offset": f"{offsets.get(name, 0.0):.7f}" for name in SLOW})
     return params
 
 
 def start_offsets(text, state, offsets=None):
-    """Offsets of vring, the gate and the zero that bring the ring supply to its settled state
-    when the dummy ring starts, from a run that started with OFFSETS."""
+    """Offsets of vring and the zero that bring them to their settled values at the earliest
+    hit, from a run that started with OFFSETS."""
     offsets = offsets or {}
     figures = chanfit.read_figures(text)
     corrected = {}
-    for name in SETTLED:
-        if f"{name}_start" not in figures:
-            raise chanfit.FitError(f"the offset run did not print {name}_start")
-        corrected[name] = offsets.get(name, 0.0) + state[name] - figures[f"{name}_start"]
+    for name in SLOW:
+        if f"{name}_check" not in figures:
+            raise chanfit.FitError(f"the offset run did not print {name}_check")
+        corrected[name] = offsets.get(name, 0.0) + state[name] - figures[f"{name}_check"]
     return corrected
 
 
 def supply_lines(texts, state, offsets):
-    """Worst distance of vring and the gate from their settled values at the dummy's start, of
-    vring at the hit, and vring's span."""
-    worst = {"vring_start": 0.0, "gate_start": 0.0, "vring_hit": 0.0, "vring_span": 0.0}
+    """Worst distance of vring from its settled value when the dummy ring starts, of vring and
+    the gate at the earliest hit and of vring at the own hit, and vring's span."""
+    worst = {"vring_start": 0.0, "vring_check": 0.0, "gate_check": 0.0, "vring_hit": 0.0,
+             "vring_span": 0.0}
     for text in texts:
         figures = chanfit.read_figures(text)
         for name in worst:
             if name not in figures:
                 raise chanfit.FitError(f"a conversion did not print {name}")
-            settled = state["gate"] if name == "gate_start" else state["vring"]
+            settled = state["gate"] if name == "gate_check" else state["vring"]
             value = figures[name] if name == "vring_span" else figures[name] - settled
             worst[name] = max(worst[name], value, key=abs)
     return [f"settled_vring = {state['vring']:.5f}", f"settled_span_mv = {state['span'] * 1e3:.3f}",
             f"vring_offset_mv = {offsets['vring'] * 1e3:.3f}",
-            f"gate_offset_mv = {offsets['gate'] * 1e3:.3f}",
+            f"zero_offset_mv = {offsets['zero'] * 1e3:.3f}",
             f"start_error_mv = {worst['vring_start'] * 1e3:.3f}",
-            f"gate_start_error_mv = {worst['gate_start'] * 1e3:.3f}",
+            f"check_error_mv = {worst['vring_check'] * 1e3:.3f}",
+            f"gate_check_error_mv = {worst['gate_check'] * 1e3:.3f}",
             f"hit_error_mv = {worst['vring_hit'] * 1e3:.3f}",
             f"vring_span_mv = {worst['vring_span'] * 1e3:.3f}"]
 
@@ -279,9 +283,9 @@ def main(argv=None):
         with open(os.path.join(folder, "start.ic"), encoding="utf-8") as handle:
             guess = nodesets(handle.read(), template)
 
-        # the excursion depends a little on where it starts, so a second run refines the offsets
+        # the excursion depends a little on where it starts, so each run refines the offsets
         offsets = {}
-        for name in ("offset", "offset2"):
+        for name in [f"offset{k + 1}" for k in range(OFFSET_RUNS)]:
             with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
                 params = conversion_params(first, state, offsets)
                 params["offset_run"] = "1"

@@ -11,16 +11,16 @@ chan bench
 *
 * The ring supply starts from the end of chan_settle.sp. Both rings are parked
 * while the switched logic is held in reset, and the string sees the cleared
-* register's code until then, so vring rises and the amplifier drives the gate
-* away for 1 to 3 ns before the dummy ring starts. vring, the gate and the gate
-* network's zero therefore start off their settled values by that excursion,
-* so that they are settled when the dummy ring starts; chan.py measures the
-* offsets in two short runs, the second from the first one's offsets.
+* register's code 32 until then, so the amplifier drives the gate away when the
+* string switches to the working code, and the loop takes its slow tail to come
+* back. vring and the gate network's zero, the slow states, therefore start off
+* their settled values by that excursion, so that they are settled at 9.86 ns,
+* the earliest hit; chan.py measures the offsets in three short runs, each from
+* the offsets of the one before.
 
 .param interval = 30n
 .param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30
 .param vring_offset = 0
-.param gate_offset = 0
 .param zero_offset = 0
 
 .param offset_run = 0 op_run = 0
@@ -35,6 +35,7 @@ chan bench
 .param edge = {hit + interval}
 .param sample = {edge + 8n}
 .csparam t_hit = {hit}
+.csparam t_check = 9.86n
 .csparam t_edge = {edge}
 .csparam t_sample = {sample}
 .csparam t_end = {sample + 0.2n}
@@ -110,7 +111,7 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 * The select's outputs are held against the cleared register, or vring is 30 mV
 * high at the hit at fast_hot. ngspice's warning, while it reads the deck, that
 * these nodes do not exist is wrong.
-.ic v(vring)={vring_settled + vring_offset} v(xdut.xana.xreg.gate)={gate_settled + gate_offset}
+.ic v(vring)={vring_settled + vring_offset} v(xdut.xana.xreg.gate)={gate_settled}
 .ic v(xdut.xana.xreg.zero)={zero_settled + zero_offset}
 .ic v(xdut.xana.vcode5)={bit5*vdd} v(xdut.xana.vcode4)={bit4*vdd} v(xdut.xana.vcode3)={bit3*vdd}
 .ic v(xdut.xana.vcode2)={bit2*vdd} v(xdut.xana.vcode1)={bit1*vdd} v(xdut.xana.vcode0)={bit0*vdd}
@@ -137,19 +138,18 @@ if $&op_run
   quit
 end
 
-* offset runs: only the supply's excursion while both rings are parked
+* offset runs: only the supply's excursion after the reset, up to the earliest hit
 if $&offset_run
-  save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.xreg.zero) v(xdut.xana.en_dummy)
-  tran 50p 5n
-  meas tran t_dummy when v(xdut.xana.en_dummy)=$&half rise=1
-  meas tran vring_start find v(vring) at=$&t_dummy
-  meas tran gate_start find v(xdut.xana.xreg.gate) at=$&t_dummy
-  meas tran zero_start find v(xdut.xana.xreg.zero) at=$&t_dummy
+  save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.xreg.zero)
+  tran 50p $&t_check
+  meas tran vring_check find v(vring) at=$&t_check
+  meas tran zero_check find v(xdut.xana.xreg.zero) at=$&t_check
+  meas tran gate_check find v(xdut.xana.xreg.gate) at=$&t_check
   rusage time
   quit
 end
 
-save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9)
+save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.xreg.zero) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9)
 + v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 50p $&t_end
 echo interval_ns = $&interval_ns
@@ -169,7 +169,8 @@ meas tran valid find v(valid) at=$&t_sample
 meas tran ready find v(ready) at=$&t_hit
 meas tran t_dummy when v(xdut.xana.en_dummy)=$&half rise=1
 meas tran vring_start find v(vring) at=$&t_dummy
-meas tran gate_start find v(xdut.xana.xreg.gate) at=$&t_dummy
+meas tran vring_check find v(vring) at=$&t_check
+meas tran gate_check find v(xdut.xana.xreg.gate) at=$&t_check
 meas tran vring_hit find v(vring) at=$&t_hit
 meas tran vring_span pp v(vring) from=$&t_hit to=$&t_edge
 rusage time

@@ -306,3 +306,48 @@ of the core were worked through with no fault found.
      - A pd released while stop is high races the release of the reset hold against the early gated edge, which may or may not count.
      - minor
      - Open. The wake bench releases 2 ns after a falling edge (the late case); both release phases are not yet run (review_runs).
+
+6 Review of the start phase, the arm latch and the bridges
+==========================================================
+
+The plan changed again when the drawn core was merged: the ring parks in phase 14 with the
+wavefront at n5, the discriminator's start mask ends in a latch, and the co-simulated readout
+keeps the last known level of each input. A fresh paper review of the changed plan against the
+specification alone found the cases below. The park pattern's decode, the code's continuity
+across the rise of n0, the half-bit correction at the first rise, a hit right at the stop edge,
+the longest accepted interval, calibration overflow at the fastest trial, a photon right after
+the mask, pd during a hit, a pile-up across the mask end and a clean slow edge through the
+bridges were worked through with no fault found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - No
+     - Failing case
+     - Severity
+     - Status
+   * - W1
+     - The ring starts at code 14, so a search toward code 800 at the 40 ns calibration interval lands on 786 transitions and an LSB 1.8 % long, which with the other lines of the LSB budget exceeds the 4 % row.
+     - serious
+     - Fixed. The readout takes the start phase off (code 18 R + phi - 14), so a hit at the stop edge reads 0; a ring found behind its start wraps and reads invalid. The readout's testbench checks every code of the range and the case behind the start.
+   * - W2
+     - If the arm latch were set by the mask's end as an event gated by the second stage, a pulse across the mask end would leave it unset and the channel dead until the next power-down.
+     - moderate
+     - Not a fault of the circuit, whose set is the level of the mask's Schmitt output and the second stage both low; the plan now says so. fe_wake's third run puts 20 photons across the mask end and 20 more 50 ns later (rows fe_mask_overlap and fe_mask_overlap_late).
+   * - W3
+     - Holding the last known level hides an unresolved latch output or a non-monotonic capture edge that a real flip-flop would take as a random value or two edges.
+     - moderate
+     - Open. The capture edge comes from a standard-cell AND and crosses the band in tens of picoseconds; a limit on how long a level is held, and a failure on a band event near capture, are not built (cosim_unknown_band in signoff/pending).
+   * - W4
+     - The three wavefront nodes flip almost together at the start, so codes 1 and 2 are narrow or decode to a pattern off the fundamental mode, and a code-density sweep from zero would show a DNL near -1 there.
+     - moderate
+     - Held for the density bench, which is not built: its sweep is to start at 2 ns, as the linearity row does, and the model is to carry the start transient measured on the extracted core.
+   * - W5
+     - With stop edges missing, a count of 127 corrected to 128 reads valid past 2290, and a wrapped count corrected back to 127 reads invalid.
+     - minor
+     - No fix. Both need more than 127 ring periods, which one stop period of at most 66.26 ns never holds.
+   * - W6
+     - The plan gave two valid ranges, counts without the start code, and the name armed for both a conversion step and the latch.
+     - minor
+     - Fixed in the plan: one range (0 to 2290), the step is called idle, and n0 is named as the fifth node to cross.

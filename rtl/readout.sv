@@ -61,9 +61,10 @@ module readout #(
     logic [12:0] raw_code;
     logic [3:0]  captures;
 
-    // The ring starts in phase 14, four phases before the first rise of n0,
-    // so a hit right at the stop edge reads 14.
-    assign raw_code = 13'(periods) * 13'd18 + 13'(phase);
+    // The ring starts in phase 14, four phases before the first rise of n0, and
+    // the start is taken off, so a hit right at the stop edge reads 0. A ring
+    // found behind its start wraps to the top bit and reads invalid.
+    assign raw_code = 13'(periods) * 13'd18 + 13'(phase) - 13'd14;
 
     always_ff @(posedge capture or negedge rst_n) begin
         if (!rst_n) begin

@@ -59,7 +59,7 @@ module readout_tb;
     endtask
 
     task automatic expect_code(input string name, input int lsb, input logic expect_valid);
-        if (valid !== expect_valid || (expect_valid && code !== 12'(lsb))) begin
+        if (valid !== expect_valid || (expect_valid && code !== 12'(lsb - START))) begin
             failures++;
             $display("FAIL %s: lsb %0d gave code %0d valid %b", name, lsb, code, valid);
         end
@@ -115,9 +115,11 @@ module readout_tb;
             expect_code("bubble", lsb, 1'b1);
         end
 
-        // no hit, overflow
+        // no hit, ring behind its start, overflow
         convert(word_at(START), 0, 1'b0, 1'b0, 1'b0);
         expect_code("empty period", START, 1'b0);
+        convert(word_at(START - 4), 0, 1'b0, 1'b1, 1'b0);
+        expect_code("behind start", START - 4, 1'b0);
         convert(word_at(500), rises_at(500), 1'(falls_at(500)), 1'b0, 1'b0);
         expect_code("hit in dead time", 500, 1'b0);
         convert(word_at(300), rises_at(300), 1'(falls_at(300)), 1'b1, 1'b1);

@@ -60,7 +60,7 @@ class Deck(unittest.TestCase):
 
     TEMPLATE = "\n".join(["chan bench", ".param interval = 30n",
                           ".param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30",
-                          ".param vring_offset = 0", ".param gate_offset = 0", ".param zero_offset = 0",
+                          ".param vring_offset = 0", ".param zero_offset = 0",
                           ".include $ROOT/spice/reg.spice", ".end"])
 
     def test_parameters_and_includes(self):
@@ -147,43 +147,47 @@ class Collate(unittest.TestCase):
 class Supply(unittest.TestCase):
 
     STATE = {"vring": 0.7775, "gate": 0.6, "zero": 0.55, "span": 1e-5}
-    OFFSETS = {"vring": -0.0023, "gate": 0.004, "zero": 0.0}
-    START = "vring_start = 0.7798\ngate_start = 0.62\nzero_start = 0.549\n"
+    OFFSETS = {"vring": -0.0023, "zero": 0.004}
+    CHECK = "vring_check = 0.7798\ngate_check = 0.62\nzero_check = 0.549\n"
 
     def test_offsets_known_answer(self):
-        offsets = chan.start_offsets(self.START, self.STATE)
+        offsets = chan.start_offsets(self.CHECK, self.STATE)
+        self.assertEqual(set(offsets), {"vring", "zero"})
         self.assertAlmostEqual(offsets["vring"], -0.0023)
-        self.assertAlmostEqual(offsets["gate"], -0.02)
         self.assertAlmostEqual(offsets["zero"], 0.001)
 
     def test_offsets_refined_from_earlier_ones(self):
-        offsets = chan.start_offsets(self.START, self.STATE, {"vring": -0.001, "gate": -0.01, "zero": 0.0})
+        offsets = chan.start_offsets(self.CHECK, self.STATE, {"vring": -0.001, "zero": -0.01})
         self.assertAlmostEqual(offsets["vring"], -0.0033)
-        self.assertAlmostEqual(offsets["gate"], -0.03)
+        self.assertAlmostEqual(offsets["zero"], -0.009)
 
     def test_offset_params(self):
         params = chan.conversion_params(9, self.STATE, self.OFFSETS)
-        self.assertEqual(params["gate_offset"], "0.0040000")
+        self.assertEqual(params["zero_offset"], "0.0040000")
         self.assertEqual(params["vring_offset"], "-0.0023000")
+        self.assertNotIn("gate_offset", params)
         self.assertEqual(chan.conversion_params(9, self.STATE)["zero_offset"], "0.0000000")
 
     def test_offset_missing_fails(self):
-        for missing in ("vring_start", "gate_start", "zero_start"):
-            text = "\n".join(line for line in self.START.splitlines() if not line.startswith(missing))
+        for missing in ("vring_check", "zero_check"):
+            text = "\n".join(line for line in self.CHECK.splitlines() if not line.startswith(missing))
             with self.assertRaises(chanfit.FitError):
                 chan.start_offsets(text, self.STATE)
 
     def test_worst_either_order(self):
-        low = "vring_start = 0.7774\ngate_start = 0.603\nvring_hit = 0.7770\nvring_span = 2e-4\n"
-        high = "vring_start = 0.7778\ngate_start = 0.598\nvring_hit = 0.7776\nvring_span = 5e-4\n"
+        low = ("vring_start = 0.7774\nvring_check = 0.7771\ngate_check = 0.603\nvring_hit = 0.7770\n"
+               "vring_span = 2e-4\n")
+        high = ("vring_start = 0.7778\nvring_check = 0.7777\ngate_check = 0.598\nvring_hit = 0.7776\n"
+                "vring_span = 5e-4\n")
         for texts in ([low, high], [high, low]):
             result = figures(chan.supply_lines(texts, self.STATE, self.OFFSETS))
             self.assertEqual(result["start_error_mv"], "0.300")
-            self.assertEqual(result["gate_start_error_mv"], "3.000")
+            self.assertEqual(result["check_error_mv"], "-0.400")
+            self.assertEqual(result["gate_check_error_mv"], "3.000")
             self.assertEqual(result["hit_error_mv"], "-0.500")
             self.assertEqual(result["vring_span_mv"], "0.500")
             self.assertEqual(result["vring_offset_mv"], "-2.300")
-            self.assertEqual(result["gate_offset_mv"], "4.000")
+            self.assertEqual(result["zero_offset_mv"], "4.000")
 
     def test_missing_figure_fails(self):
         with self.assertRaises(chanfit.FitError):

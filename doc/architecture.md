@@ -8,7 +8,7 @@ rppd load turns it into a voltage pulse. A two-stage continuous-time comparator 
 leading edge of that pulse against a trimmed threshold. Its output (hit) starts a multi-path gated
 ring oscillator (MGRO), and the next rising edge of the stop clock freezes it. Nine
 sense-amplifier latches read the frozen ring phase, and a ripple counter holds the number of
-completed ring periods. The readout turns both into a 12-bit code of 50 ps LSB. Codes up to 2286
+completed ring periods. The readout turns both into a 12-bit code of 50 ps LSB. Codes 0 to 2290
 are valid, so every interval that the stop clock allows (up to 60.3 ns) is measured.
 
 The ring runs from its own supply vring, made from the reference pin vref by a single-stage OTA
@@ -85,12 +85,12 @@ the frozen phase, and park then drives every node to the start pattern through w
 the next hit. A frozen ring on floating nodes creeps forward by leakage, by some 0.3 V/us on a node
 at 85 C and fast process, so its phase cannot be carried over to the next conversion. The start
 pattern (n0 to n8 = 0 1 0 1 0 0 1 0 1) is the state of the fundamental mode as n5 begins to rise,
-phase 14, so every conversion starts in that mode and a ring stopped at its start reads code 14. A
+phase 14, so every conversion starts in that mode. A
 static start is not a steady state of the multi-path ring: the three nodes at the wavefront flip
 almost together, and the first pulse on the next node is some 25 % short. With the wavefront at n5,
-n0 rises four phases after the start with a first pulse of full width, so the tap path to the
-counter sees no short pulse. The readout's code is 18 times the count of n0's rises plus the
-phase read by the latches.
+n0 is the fifth node to cross after the start (phase 19) and its first pulse has full width, so the
+tap path to the counter sees no short pulse. The readout's code is 18 times the count of n0's rises
+plus the phase read by the latches, less the start phase.
 
 The dummy ring is a second mgro_core with the same loads. Its enable is the main enable inverted,
 and it is parked while the main ring runs, so the load changes hands at the hit and again at the
@@ -100,8 +100,9 @@ the switched logic is held in reset, so after power-down each starts from the pa
 The counter counts rising edges of n0 after cnt_ls. A stop can freeze n0 in mid-transition, so the
 counter and the latches can disagree by one period. The half bit toggles on the falling edge of n0,
 half a period away, and near the rising edge of n0 the readout uses it to correct the count. With
-R the corrected count and phi the phase index (1 to 18), the code is 18 R + phi, so a ring stopped
-at its start reads 14. The six coarse bits and the seventh bit from their carry count to 127 periods,
+R the corrected count and phi the phase index (1 to 18), the code is 18 R + phi - 14, so a ring
+stopped at its start reads 0 and code 800 at the 40 ns calibration interval means 50 ps. A ring
+found behind its start (count 0 and phi under 14) gives a negative code, which reads invalid. The six coarse bits and the seventh bit from their carry count to 127 periods,
 and the carry of the seventh bit sets the sticky overflow bit. The gate records whether the ring
 was running when the stop edge came (started). The readout drives valid only when ready and
 started are true and overflow is false.
@@ -185,7 +186,7 @@ A conversion runs as follows. Times are after the stop edge unless stated.
 
 | Step      | Time           | Action                                                              |
 |-----------|----------------|---------------------------------------------------------------------|
-| armed     | before the hit | main ring parked with n0 low, dummy ring running, counter at zero   |
+| idle      | before the hit | main ring parked with n0 low, dummy ring running, counter at zero   |
 | start     | hit edge       | run set: main enable high and park low, dummy enable low and dummy parked |
 | freeze    | 0              | stopped set: main enable low, all stages tri-stated at once, dummy enable high; started records run |
 | strobe    | 1 ns           | sense amplifiers resolve the frozen nodes                           |
@@ -200,7 +201,7 @@ seven bits take 1.8 ns at ss, 1.08 V, -20 C after the last n0 edge), and park mu
 before rearm. The dead time must stay at or below 6.66 ns at every corner, so that with the stop
 clock at 15.4 MHz within 2 % (63.66 ns to 66.26 ns) an interval of 57 ns is always accepted. The
 longest accepted interval is about 60.3 ns, which is 1205 codes at 50 ps and 1255 at the 48 ps
-that the lsb row accepts, well inside the valid codes 14 to 2304. A hit in the dead time is ignored. The
+that the lsb row accepts, well inside the valid codes 0 to 2290. A hit in the dead time is ignored. The
 counter is cleared from re-park to rearm, while the parked ring holds n0 low, so no reset is
 released at the hit and the first n0 edge cannot race it.
 
@@ -268,10 +269,10 @@ threshold string alone would charge its 2 pF through the 32 kOhm replica for 450
 goes to tap2, the threshold of half a photoelectron, and not to the fe output, since a comparator
 held at balance toggles and kicks nbias. Other codes settle from tap2 through the tap tree after
 the preset, which fe_wake does not show. The start mask holds hit low until its own delay after the clamp has
-opened. The end of the mask sets a latch (armed) only while the comparator's second stage is low,
-and armed then holds until power-down. A pulse that is still over the threshold when the mask
-ends is therefore dropped whole, instead of giving a late edge cut from its middle, and the next
-pulse is taken. Every step is timed by a capacitor charged at 2.5 uA from the bias mirror into a Schmitt
+opened. A latch (armed) sets on the level of the mask's Schmitt output and the comparator's second
+stage both low, so it sets as soon as both hold, and it then holds until power-down. A pulse that
+is still over the threshold when the mask ends is therefore dropped whole, instead of giving a
+late edge cut from its middle, and the next pulse is taken. Every step is timed by a capacitor charged at 2.5 uA from the bias mirror into a Schmitt
 trigger, so the delays follow the bias current rather than an RC product and spread by 1.4 times
 from fast_hot to slow_cold.
 
