@@ -31,6 +31,15 @@ SETTLED = ("vring", "gate", "zero")
 SLOW = ("vring", "zero")
 OFFSET_RUNS = 3
 
+# hit times
+# The supply is settled from 20 ns on. Stop edges stay 20 ns apart, because the sequence
+# taps' RC sections recover about 5 ns after rearm at slow_cold and an edge before that
+# clears stopped at once; the stop clock itself keeps them 63.66 ns apart at least.
+SETTLED_NS = 20.0
+EMPTY_EDGE_NS = 3.2
+EDGE_SPACING_NS = 20.0
+RANGE_HIT_NS = EMPTY_EDGE_NS + FASTEST_PERIOD_NS - RANGE_NS
+
 # ngspice ends some failed runs with exit status 0, so its log is read too. A
 # singular matrix during gmin stepping is only a warning and is not matched.
 FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|\berror\b|\bfailed\b|fatal|"
@@ -165,9 +174,17 @@ def settled_state(text):
     return state
 
 
+def hit_time(interval):
+    """When the SiPM pulse starts, in ns: right after the dead time for the range conversion,
+    otherwise once the supply has settled and late enough to keep the stop edges apart."""
+    if interval == RANGE_NS:
+        return RANGE_HIT_NS
+    return max(SETTLED_NS, EMPTY_EDGE_NS + EDGE_SPACING_NS - interval)
+
+
 def conversion_params(interval, state, offsets=None):
     offsets = offsets or {}
-    params = {"interval": f"{interval}n"}
+    params = {"interval": f"{interval}n", "hit": f"{hit_time(interval):.3f}n"}
     params.update({f"{name}_settled": f"{state[name]:.6f}" for name in SETTLED})
     params.update({f"{name}_offset": f"{offsets.get(name, 0.0):.7f}" for name in SLOW})
     return params

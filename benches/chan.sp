@@ -4,19 +4,19 @@ chan bench
 * ---------------------------------------------------------------------------
 * The channel is brought to its armed state through its pins: a reset pulse,
 * two stop edges that release the switched logic, and one empty conversion
-* after which the readout is ready. From 16 ns up the hit comes right after
-* that conversion's dead time, 6.66 ns after its stop edge, as it does for the
-* longest interval at the fastest stop clock (63.66 ns less 57 ns), and the
-* next stop edge ends the interval.
+* after which the readout is ready. The next stop edge ends the interval.
 *
 * The ring supply starts from the end of chan_settle.sp. Both rings are parked
 * while the switched logic is held in reset, and the string sees the cleared
 * register's code 32 until then, so the amplifier drives the gate away when the
 * string switches to the working code, and the loop takes its slow tail to come
 * back. vring and the gate network's zero, the slow states, therefore start off
-* their settled values by that excursion, so that they are settled at 9.86 ns,
-* the earliest hit; chan.py measures the offsets in three short runs, each from
-* the offsets of the one before.
+* their settled values by that excursion, so that they are settled at 20 ns;
+* chan.py measures the offsets in three short runs, each from the offsets of
+* the one before, and sets the hit no earlier than that. The range conversion
+* instead takes its hit right after the empty conversion's dead time, 6.66 ns
+* after its stop edge, as the longest interval at the fastest stop clock
+* (63.66 ns less 57 ns) does.
 
 .param interval = 30n
 .param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30
@@ -27,15 +27,12 @@ chan bench
 .csparam offset_run = {offset_run}
 .csparam op_run = {op_run}
 
-* Short intervals start later, so that the stop edges stay 20 ns apart. The
-* sequence taps' RC sections recover about 5 ns after rearm at slow_cold, and
-* an edge before that clears stopped at once and leaves the ring running; the
-* stop clock itself keeps its edges 63.66 ns apart at least.
-.param hit = {max(9.86n, 23.2n - interval)}
+.param hit = 20n
 .param edge = {hit + interval}
 .param sample = {edge + 8n}
 .csparam t_hit = {hit}
-.csparam t_check = 9.86n
+.csparam t_check = 20n
+.csparam t_check_end = 20.1n
 .csparam t_edge = {edge}
 .csparam t_sample = {sample}
 .csparam t_end = {sample + 0.2n}
@@ -141,7 +138,7 @@ end
 * offset runs: only the supply's excursion after the reset, up to the earliest hit
 if $&offset_run
   save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.xreg.zero)
-  tran 50p $&t_check
+  tran 50p $&t_check_end
   meas tran vring_check find v(vring) at=$&t_check
   meas tran zero_check find v(xdut.xana.xreg.zero) at=$&t_check
   meas tran gate_check find v(xdut.xana.xreg.gate) at=$&t_check

@@ -58,7 +58,7 @@ class Judge(unittest.TestCase):
 
 class Deck(unittest.TestCase):
 
-    TEMPLATE = "\n".join(["chan bench", ".param interval = 30n",
+    TEMPLATE = "\n".join(["chan bench", ".param interval = 30n", ".param hit = 20n",
                           ".param vring_settled = 0.85 gate_settled = 0.30 zero_settled = 0.30",
                           ".param vring_offset = 0", ".param zero_offset = 0",
                           ".include $ROOT/spice/reg.spice", ".end"])
@@ -85,6 +85,15 @@ class Deck(unittest.TestCase):
             text = chan.assemble(handle.read(), "* t", "h", "n", "s",
                                  chan.conversion_params(57, {"vring": 0.8, "gate": 0.5, "zero": 0.5}))
         self.assertIn(".param interval = 57n", text)
+
+    def test_hit_times(self):
+        self.assertAlmostEqual(chan.hit_time(2), 21.2)
+        self.assertAlmostEqual(chan.hit_time(9), 20.0)
+        self.assertAlmostEqual(chan.hit_time(50), 20.0)
+        # the range conversion: 6.66 ns after the empty conversion's edge at 3.2 ns
+        self.assertAlmostEqual(chan.hit_time(chan.RANGE_NS), 9.862, places=3)
+        params = chan.conversion_params(2, {"vring": 0.8, "gate": 0.5, "zero": 0.5})
+        self.assertEqual(params["hit"], "21.200n")
 
     def test_conversion_names(self):
         self.assertEqual(chan.conversion_name(2), "c1")
