@@ -162,7 +162,7 @@ def main(argv=None):
         for name, text in (("reference", settle), ("wake", deck)):
             with open(os.path.join(folder, f"{name}.sp"), "w", encoding="utf-8") as handle:
                 handle.write(text)
-        texts = chan.run_decks(folder, ["reference", "wake"], 2)
+        texts = chan.run_decks(folder, ["reference", "wake"], 1)
         reference = chan.settled_state(texts["reference"])["vring"]
         printed = chanfit.read_figures(texts["wake"])
         for name in ("release_ns", "first_ns", "period_ns"):

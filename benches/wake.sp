@@ -111,6 +111,11 @@ xdut sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start 
 set num_threads=1
 option klu
 
+* ngspice cuts trtol to 1 in any deck with XSPICE devices. Setting it back to 7
+* cuts this run by 40 % and moved no wake figure by more than 0.12 ns at
+* slow_cold, since they are times of nanoseconds and counts of edges.
+set xtrtol=7
+
 save v(vring) v(valid) v(ready) v(xdut.xana.run) v(xdut.xana.stop_gated)
 stop when v(valid) > 0.8
 tran 50p $&t_stop

@@ -213,7 +213,7 @@ its severity, the fix and the test or run that covers it, with its result.
      - The discriminator fires with no hit while the front end wakes; the front end wakes in 1.3 us at slow_cold.
      - serious
      - A start-up kick on nbias, a 16-unit bias boost, a threshold preset and clamp, and a start mask timed from capacitor timers.
-     - fe_wake: the mask opens at 248, 308 and 219 ns with no start without a hit at any corner; rows fe_no_false_start, fe_mask_after_settling and fe_first_hit met. Whole-channel wake (CI run of commit eca704b): first valid code 433.6, 368.7 and 433.0 ns; one start without a hit at fast_hot (no_false_start in signoff/pending).
+     - fe_wake: the mask opens at 264, 326 and 233 ns (tt, slow_cold, fast_hot) with no start without a hit at any corner; rows fe_no_false_start, fe_mask_after_settling, fe_first_hit, fe_mask_overlap and fe_mask_overlap_late met. Whole-channel wake with the extracted core (`signoff sim signoff/slicetimer.toml wake` at each corner): first valid code 499.9, 501.3 and 499.2 ns, ready on the 7th gated stop edge, no start without a hit.
    * - D7
      - Odd and even phases of the frozen ring may differ by 0.2 to 0.4 LSB.
      - serious

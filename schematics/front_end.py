@@ -289,7 +289,7 @@ TAIL2_UNITS = 5
 # clamp end: cmim side (um)
 PRESET_TIMER = 15.4
 CLAMP_TIMER  = 19.8
-MASK_TIMER   = 10.1
+MASK_TIMER   = 11.6
 
 
 def discriminator(folder):
@@ -422,7 +422,7 @@ def discriminator(folder):
     # therefore a latch (an AOI21 with an inverter in its feedback) that sets only while stage2 is
     # low and then holds through every later hit until power-down.
     wake_timer(sheet, -400, 6400, "masked", MASK_TIMER,
-               "start mask, hit held low for about 50 ns after the clamp opens", prefix="mask",
+               "start mask, hit held low for about 65 ns after the clamp opens", prefix="mask",
                start="clamping")
     sheet.text(1800, 6400, "arm latch, set by the mask end only while stage2 is low")
     sheet.mos("p", "Marmedp", 1800, 6550, d="armedup", g="masked", s="vdd", b="vdd", w=1, l=L_MIN)

@@ -259,6 +259,27 @@ regulator is sized to settle within 1 % in 300 ns. The first valid code is that 
 ending on the 8th gated edge, presented by 7.5 T_max + 10 ns = 507 ns in the late case, a release
 just after a falling stop edge.
 
+The wake deck releases pd 2 ns after a falling stop edge at the slowest stop clock (66.26 ns),
+the late case, and puts a 20-photon hit 30 ns before every stop edge. It runs the whole channel
+with the extracted core and ends when valid rises. The figures below are times from pd release.
+vring counts as settled once it stays within 1 % of its value in a separate run of the armed
+channel.
+
+| Figure                                     | tt       | slow_cold | fast_hot |
+|--------------------------------------------|----------|-----------|----------|
+| vring settled                              | 232.3 ns | 300.1 ns  | 187.0 ns |
+| ready rises                                | 433.7 ns | 435.0 ns  | 433.0 ns |
+| gated stop edge of ready                   | 7        | 7         | 7        |
+| ready after vring settled                  | 201.3 ns | 135.0 ns  | 246.0 ns |
+| first valid code (wake time)               | 499.9 ns | 501.3 ns  | 499.2 ns |
+| gated stop edge of the first valid code    | 8        | 8         | 8        |
+| hit of the first ring start                | 266.2 ns | 332.4 ns  | 266.2 ns |
+| ring starts without a hit                  | 0        | 0         | 0        |
+
+In the early case ready rises at 350 ns at the soonest, 50 ns after vring has settled at
+slow_cold and 118 ns and 163 ns after it at tt and fast_hot. Hits before the start mask opens
+are dropped, so the first conversions after release are not started and read not valid.
+
 The front end wakes in a fixed sequence after pd falls. A PMOS kick charges nbias until a mirror
 unit that watches it carries about a tenth of its current. In fe_wake at slow_cold nbias comes
 within 60 mV of its value 12 ns after release, where 10 uA alone took 48 ns. During the boost the
@@ -281,18 +302,25 @@ schematic, code 2). Times are from pd release. Settled means within one threshol
 of the value at 3 us, and the margin is the mask opening minus the later of the two settling
 times.
 
-| Figure                                  | tt     | slow_cold | fast_hot |
-|-----------------------------------------|--------|-----------|----------|
-| threshold preset ends                   | 131 ns | 165 ns    | 116 ns   |
-| boost ends                              | 175 ns | 219 ns    | 154 ns   |
-| baseline clamp ends                     | 200 ns | 248 ns    | 177 ns   |
-| start mask opens                        | 248 ns | 308 ns    | 219 ns   |
-| fe output settled                       | 200 ns | 248 ns    | 177 ns   |
-| threshold settled                       | 136 ns | 226 ns    | 202 ns   |
-| mask margin                             | 48 ns  | 60 ns     | 17 ns    |
-| fe output above threshold at the mask   | 5.2 mV | 8.5 mV    | 5.0 mV   |
-| false starts                            | 0      | 0         | 0        |
-| hits from one photon 5 ns after the mask | 1     | 1         | 1        |
+| Figure                                                             | tt      | slow_cold | fast_hot |
+|--------------------------------------------------------------------|---------|-----------|----------|
+| threshold preset ends                                              | 132 ns  | 166 ns    | 116 ns   |
+| boost ends                                                         | 176 ns  | 219 ns    | 155 ns   |
+| baseline clamp ends                                                | 201 ns  | 248 ns    | 177 ns   |
+| start mask opens                                                   | 264 ns  | 326 ns    | 233 ns   |
+| fe output settled                                                  | 201 ns  | 249 ns    | 177 ns   |
+| threshold settled                                                  | 132 ns  | 226 ns    | 220 ns   |
+| mask margin                                                        | 63 ns   | 78 ns     | 13 ns    |
+| fe output above threshold at the mask                              | 5.2 mV  | 8.4 mV    | 5.1 mV   |
+| false starts                                                       | 0       | 0         | 0        |
+| hits from one photon 5 ns after the mask                           | 1       | 1         | 1        |
+| hits from 20 photons over the mask opening and 20 more 50 ns later | 1       | 1         | 1        |
+| delay of that hit after the second 20 photons                      | 0.96 ns | 1.06 ns   | 0.97 ns  |
+
+At fast_hot ntail leaves the boost about 0.5 mV above its final value and settles with a time
+constant near 300 ns, so the threshold still creeps by some 0.1 mV in 10 ns when the mask opens.
+The mask is timed for 13 ns of margin there, because a shift of 0.1 mV moves the settling time by
+about 10 ns.
 
 At slow_cold the settled threshold sits 8.2 mV below the fe output (5 mV of code 2 and 3.1 mV of
 replica error) against a 14.7 mV single-photon pulse, so a threshold 1.5 mV further off at the
@@ -303,6 +331,9 @@ Each CI run of a deck must finish within 15 minutes on one thread, and the whole
 measured nodes are saved. The bridges into d_cosim report a level between their two thresholds as
 unknown, and Verilog takes both 0 to x and x to 1 as rising edges. The readout's wrapper therefore
 keeps the last known level of each input, so that a slow capture edge is counted once.
+ngspice cuts trtol to 1 in a deck with XSPICE devices. The chan decks keep that setting, since
+trtol 7 moved their codes by up to 7 LSB. The wake deck sets it back to 7, which moved its
+figures by 0.12 ns at most at slow_cold and cut its CPU time from 1035 s to 605 s.
 
 ## 6 Verification
 

@@ -38,8 +38,8 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 
 ## 4 Wake-up
 
-1. After pd release at tt the discriminator output rose at 300 ns with no SiPM hit and stayed high until 750 ns, while the front end's gate bias was still ramping (0.06 V at 100 ns, 0.37 V at 310 ns). It started the main ring falsely, and hits between 510 and 709 ns gave no start, so the first valid code came from the hit at 775 ns. The cause is the order in which the front end and the discriminator's baseline replica come up. Not fixed yet; listed in signoff/pending.
-2. In wake runs that start vdd_sw from the operating point, ready rose after 8 captures at 15.09 MHz and 9 at 15.71 MHz instead of 11, although the capture pins showed only the expected pulses up to 320 ns. With vdd_sw started collapsed, as in the wake bench, ready rises on the 12th gated edge. Not found yet; listed in signoff/pending.
+1. After pd release at tt the discriminator output rose at 300 ns with no SiPM hit and stayed high until 750 ns, while the front end's gate bias was still ramping (0.06 V at 100 ns, 0.37 V at 310 ns). It started the main ring falsely, and hits between 510 and 709 ns gave no start, so the first valid code came from the hit at 775 ns. The cause is the order in which the front end and the discriminator's baseline replica come up. Fix: the wake sequence of section 8, after which the wake deck shows no false start at tt, slow_cold and fast_hot.
+2. In wake runs that start vdd_sw from the operating point, ready rose after 8 captures at 15.09 MHz and 9 at 15.71 MHz instead of 11, although the capture pins showed only the expected pulses up to 320 ns. With vdd_sw started collapsed, as in the wake bench, ready rises on the 12th gated edge. The double count of slow capture edges (section 10, entry 6) fits these early rises, but this setup was not run again.
 3. The wake deck was stopped by a 40 minute limit at first, since it takes about 44 min of CPU at tt. Its limit is now 120 min, and the deck time stands in signoff/pending.
 4. A trial deck with hits closer than about 25 ns lost some, since the discriminator stays high for about 25 ns after a 20 photoelectron hit while the front end recovers. Every bench keeps hits at least 37 ns apart.
 
@@ -53,6 +53,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 5. Once mgro_core was simulated from its layout, the noise deck stopped at every corner, because it held one mgro_stage for the ring's share and the flat extraction holds no stage. Listing the schematic stage beside the core would have taken the ring's share from the schematic. Fix: a second extracted core with n1 to n8 on one held net and n0 behind a 0 V source, which carries the noise current of n0's own stage.
 6. At slow_cold the noise deck stopped on its first operating point, at 20 uA of held current in the bisection and at 0 uA in a sweep, once gmin stepping was skipped: source stepping and ngspice's transient start both failed (trouble with node ibias). Fix: the held current is swept (0 to 40 uA, then 1 uA around the crossing in 5 nA steps), so that only the first point needs an operating point of its own, and gmin stepping is allowed again, which finds that point in a few seconds. The runs take 4 to 6 CPU minutes a corner.
 7. The block split of the decision-point noise used the device totals that ngspice prints, which integrate each device's summed density apart and missed onoise_total by 1 to 2 % (noise bench at tt and slow_cold). Fix: each device's noise is the sum of its generators, both flicker entries of a PSP device included, which matches onoise_total to rounding.
+8. The wake deck took 28.2 minutes of CPU at tt, over the 20 minutes a deck may take, and 17.2 minutes at slow_cold with its release moved to the start of the run (1034.5 s, wake at slow_cold, extracted core). Its figures are times on a scale of nanoseconds and counts of edges, with no code among them. Fix: the wake deck alone sets trtol back to 7, which took 604.5 s at slow_cold, 701.5 s at tt and 730.7 s at fast_hot. At slow_cold it moved the settling time, the rise of ready and the rise of valid by 0.12 ns at most against trtol 1, with the same edges and no false start. The chan decks keep ngspice's setting (entry 4).
 
 ## 6 Ring layout
 
@@ -85,6 +86,7 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 7. RC timers and current timers fed from a 0.5 um mirror device both spread 1.73 times from fast_hot to slow_cold, while the settling spreads less. Fix: timers that charge their capacitors at 2.5 uA from a diode fed by a whole mirror unit, which spread 1.4 times.
 8. At slow_cold a single photoelectron 5 ns after the mask was missed whenever the threshold sat 1.5 mV further from the baseline than its settled value. The settled margin there is 8.2 mV (5 mV of code 2 and 3.1 mV of replica error) against a 14.7 mV pulse, and the threshold is kicked 1.7 mV by the pulse. Fix: the boost ends later at slow_cold, so vg leaves the boost within 1 mV. The small margin at slow_cold itself stays.
 9. The larger boost mirrors raised the power-down current of fe at fast_hot from 76 nA to 281 nA (fe_pd). Fix: a header of their own and a stacked timer reference, 114 nA. A header a third as wide leaked 85 nA but set vg 2 mV low during the boost, which failed the mask margin at fast_hot. Shorter-channel logic gates were not the cause (0.2 um gates saved 2 nA). fe, disc and bias together stay 62 nA above the 134 nA of before at fast_hot.
+10. With the arm latch in the start mask, fe_wake at fast_hot gave a mask margin of -0.04 ns. The threshold came within 2.5 mV of its final value at 219.9 ns, where 202 ns was recorded before, and the mask opened at 219.9 ns. ntail leaves the boost about 0.5 mV above its final value and settles through Rfilter and the mirror gates with a time constant near 300 ns, so the threshold and the fe output creep by 2.5 mV and 1.5 mV over the next microsecond, some 0.1 mV in 10 ns near the mask. A shift of 0.1 mV therefore moves the settling time by about 10 ns. Fix: the mask capacitor's side from 10.1 um to 11.6 um, so the mask opens at 232.8 ns and the margin is 13.0 ns at fast_hot (fe_wake). The tail of ntail itself is not removed.
 
 ## 9 Ring-supply regulator
 
@@ -99,11 +101,12 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 
 1. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck. The initial conditions that hold the settled supply and the select's outputs make the operating point hard to find, while the same deck without them converges by dynamic gmin stepping in about 13 s. Fix: a first run finds that operating point and writes it out (wrnodev), and every later run of the corner takes it as .nodeset lines, leaving out the nodes held by .ic. With a 1 TOhm shunt on every node (entry 5), which KLU needs to place a nodeset on any node, the runs then converge without stepping. The 2 ns conversion at fast_hot reads the same code (30) and vring at the hit within 0.1 uV of a run with neither the shunt nor the guess.
 2. With the same merge the 2 ns and 9 ns chan conversions at tt read valid low and code 4095. The ring started from its park pattern with the wavefront at n0, and a static start is not a steady state of the multi-path ring: n0, n1 and n2 flipped within 5 ps of each other, and the first pulse of n0 lasted 340 ps against 450 ps in steady running (extracted core at tt and 0.77 V, start from park with ideal en). The tap path to the counter, a ratioed level shift with about 380 ps of delay, swallowed that pulse, so the count was one low and the 2 ns code came out negative. Fix: the ring parks in the state of phase 14, with the wavefront at n5, so n0 rises four phases after the start with a first pulse of 525 ps, and the readout reads the code as 18 periods plus the phase. The 2 ns and 9 ns conversions at tt then read valid (chan at tt, extracted core).
-3. The wake deck released pd 0.35 ns after the stop pulse began its fall, which at slow_cold still made an early gated edge through the pin's 50 Ohm and the pd inverter. Fix: the release comes 2 ns after the falling edge. In that run ready still rose on the 5th gated edge, not the plan's 7th (ready_count in signoff/pending).
+3. The wake deck released pd 0.35 ns after the stop pulse began its fall, which at slow_cold still made an early gated edge through the pin's 50 Ohm and the pd inverter. Fix: the release comes 2 ns after the falling edge. In that run ready still rose on the 5th gated edge, not the plan's 7th (entry 8).
 4. At fast_hot (1.32 V, vring 0.661 V) the ratioed level shift of the tap path fell in 570 ps and rose in 215 ps, so the taps' low pulses were 95 ps wide and the counter missed the first one: every interval of 9 ns or more read one period (18 LSB) low, and the line was 14.9 LSB off (chan at fast_hot, extracted core). Fix: the level shift's pull-up is 0.3 um wide against 1.3 um for its pull-down, and the tap buffer is 0.6 um on both sides; in ring-only start decks on the extracted core the narrowest tap pulse is then at least 210 ps at tt, slow_cold and fast_hot.
 5. At slow_cold every chan conversion's operating point failed gmin and source stepping and ngspice's transient start. A 1 TOhm shunt from every node to ground (option rshunt, 1.2 pA at most) let dynamic gmin stepping find it in some runs but not in the first run of the 2 ns interval. Fix: the shunt together with the starting guess of entry 1.
 6. At slow_cold the 2 ns conversion read code 14 with valid low, with the ring running freely after the stop edge. The bench put every hit 6.66 ns after the empty conversion's stop edge, so the 2 ns interval ended 8.66 ns after it. The sequence taps' RC sections still discharged for about 5 ns after rearm, and the new stop edge met d6 and d4 high: stopped cleared itself at once, run stayed set and no capture came (waveform run of the 2 ns deck at slow_cold, extracted core). The stop clock keeps its edges at least 63.66 ns apart, so this is a bench fault. Fix: intervals under 16 ns start later, so that the stop edges stay 20 ns apart.
-7. At tt and slow_cold the conversions bowed by 2.1 and 3.2 LSB from the endpoint line, with vring 4.7 and 6.0 mV below its settled value at the hit and moving by 5 to 7 mV during a conversion (chan, extracted core). While the switched logic is held in reset at the start of each deck, both rings are parked and the string sees the cleared register's code 32, so the amplifier drove the gate 26 mV away at slow_cold within 3 ns, and the loop took its slow tail to come back. Fix: vring, the gate and the zero start off their settled values by the excursion that two short runs measure, so that the supply is settled when the dummy ring starts.
+7. At tt and slow_cold the conversions bowed by 2.1 and 3.2 LSB from the endpoint line, with vring 4.7 and 6.0 mV below its settled value at the hit and moving by 5 to 7 mV during a conversion (chan, extracted core). While the switched logic is held in reset at the start of each deck, both rings are parked and the string sees the cleared register's code 32; when it switches to the working code the amplifier drives the gate up to 90 mV away within 4 ns at slow_cold, and the loop takes its slow tail to come back. Offsetting vring, the gate and the zero so that they were settled when the dummy ring starts left the bow at 3 LSB, because the excursion comes after that. Fix: the hits of the linearity intervals come at 20 ns, after the fast part of the excursion, and vring and the zero, the slow states, start off their settled values by what three short runs measure at 20 ns.
+8. ready rose on the 5th gated edge in the wake deck at slow_cold (entry 3). The bridges into d_cosim report a level between their two thresholds as unknown, and Verilog takes both 0 to x and x to 1 as rising edges, so a slow capture edge could count twice toward the five captures. Fix: the readout's wrapper keeps the last known level of each input. ready now rises on the 7th gated edge and valid on the 8th at tt, slow_cold and fast_hot (wake, extracted core).
 
 ## 11 Power bench
 
