@@ -253,11 +253,11 @@ and vring is discharged.
 Wake-up must end within 1 us. The switched logic leaves reset on the second gated stop edge, and
 the gate ignores that edge, so the readout counts captures from the third. It raises ready on its
 5th capture, the 7th gated edge. A pd released while stop is high makes an early gated edge at the
-release, so the 7th gated edge falls between 5.5 T_min = 350 ns and 6.5 T_max = 431 ns after pd
-falls. vring and the front end's bias must therefore settle within 350 ns at every corner, and the
-regulator is sized to settle within 1 % in 300 ns. The first valid code is that of the conversion
-ending on the 8th gated edge, presented by 7.5 T_max + 10 ns = 507 ns in the late case, a release
-just after a falling stop edge.
+release, which the reset hold may or may not count, so ready rises between 5.5 T_min = 350 ns and
+6.5 T_max = 431 ns after pd falls. vring and the front end's bias must therefore settle within 350
+ns at every corner, and the regulator is sized to settle within 1 % in 300 ns. The first valid code
+is that of the conversion ending on the 8th gated edge, presented by 7.5 T_max + 10 ns = 507 ns in
+the late case, a release just after a falling stop edge.
 
 The wake deck releases pd 2 ns after a falling stop edge at the slowest stop clock (66.26 ns),
 the late case, and puts a 20-photon hit 30 ns before every stop edge. It runs the whole channel
@@ -276,9 +276,17 @@ channel.
 | hit of the first ring start                | 266.2 ns | 332.4 ns  | 266.2 ns |
 | ring starts without a hit                  | 0        | 0         | 0        |
 
-In the early case ready rises at 350 ns at the soonest, 50 ns after vring has settled at
-slow_cold and 118 ns and 163 ns after it at tt and fast_hot. Hits before the start mask opens
-are dropped, so the first conversions after release are not started and read not valid.
+In the early case ready rises at 350 ns at the soonest, 50 ns after vring has settled at slow_cold
+and 118 ns and 163 ns after it at tt and fast_hot. The early gated edge comes as the reset of the
+hold's own flip-flops lifts, since both follow pd through one gate, so the hold can miss it. The
+second flip-flop gives the first a whole period to settle, and ready then rises on the 7th full
+stop edge, at 6.5 T after release. In the wake deck at slow_cold with the fastest clock (63.66 ns)
+and a release 1 ns before stop falls, the hold missed the early edge. ready rose 421.1 ns after
+release on the 8th gated edge counting the early one, 121.9 ns after vring settled at 299.3 ns, and
+the first valid code came at 484.8 ns with no ring start without a hit (wake.sp with release and
+clock changed, run by hand, extracted core). The ready_edge row is judged in the late case, which
+has no early edge. Hits before the start mask opens are dropped, so the first conversions after
+release are not started and read not valid.
 
 The front end wakes in a fixed sequence after pd falls. A PMOS kick charges nbias until a mirror
 unit that watches it carries about a tenth of its current. In fe_wake at slow_cold nbias comes

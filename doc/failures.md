@@ -107,6 +107,7 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 6. At slow_cold the 2 ns conversion read code 14 with valid low, with the ring running freely after the stop edge. The bench put every hit 6.66 ns after the empty conversion's stop edge, so the 2 ns interval ended 8.66 ns after it. The sequence taps' RC sections still discharged for about 5 ns after rearm, and the new stop edge met d6 and d4 high: stopped cleared itself at once, run stayed set and no capture came (waveform run of the 2 ns deck at slow_cold, extracted core). The stop clock keeps its edges at least 63.66 ns apart, so this is a bench fault. Fix: intervals under 16 ns start later, so that the stop edges stay 20 ns apart.
 7. At tt and slow_cold the conversions bowed by 2.1 and 3.2 LSB from the endpoint line, with vring 4.7 and 6.0 mV below its settled value at the hit and moving by 5 to 7 mV during a conversion (chan, extracted core). While the switched logic is held in reset at the start of each deck, both rings are parked and the string sees the cleared register's code 32; when it switches to the working code the amplifier drives the gate up to 90 mV away within 4 ns at slow_cold, and the loop takes its slow tail to come back. Offsetting vring, the gate and the zero so that they were settled when the dummy ring starts left the bow at 3 LSB, because the excursion comes after that. Fix: the hits of the linearity intervals come at 20 ns, after the fast part of the excursion, and vring and the zero, the slow states, start off their settled values by what three short runs measure at 20 ns.
 8. ready rose on the 5th gated edge in the wake deck at slow_cold (entry 3). The bridges into d_cosim report a level between their two thresholds as unknown, and Verilog takes both 0 to x and x to 1 as rising edges, so a slow capture edge could count twice toward the five captures. Fix: the readout's wrapper keeps the last known level of each input. ready now rises on the 7th gated edge and valid on the 8th at tt, slow_cold and fast_hot (wake, extracted core).
+9. With a release 1 ns before stop falls, at the fastest clock and slow_cold, ready rose on the 8th gated edge counting the early edge at the release, one after the plan's 7th (wake.sp run by hand, extracted core). The reset of the hold's flip-flops lifts with the same pd edge that makes the early gated edge, so the first flip-flop can miss that edge. This only delays ready to the 7th full stop edge, 121.9 ns after vring settled there. Fix: the plan counts the early edge as one the hold may miss, and the ready_edge row is judged in the late case.
 
 ## 11 Power bench
 
