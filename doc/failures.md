@@ -99,7 +99,7 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 
 ## 10 Whole channel after the merge
 
-1. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck. The initial conditions that hold the settled supply and the select's outputs make the operating point hard to find, while the same deck without them converges by dynamic gmin stepping in about 13 s. Fix: a first run finds that operating point and writes it out (wrnodev), and every later run of the corner takes it as .nodeset lines, leaving out the nodes held by .ic. With a 1 TOhm shunt on every node (entry 5), which KLU needs to place a nodeset on any node, the runs then converge without stepping. The 2 ns conversion at fast_hot reads the same code (30) and vring at the hit within 0.1 uV of a run with neither the shunt nor the guess.
+1. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck. The initial conditions that hold the settled supply and the select's outputs make the operating point hard to find, while the same deck without them converges by dynamic gmin stepping in about 13 s. Fix: a first run finds that operating point and writes it out (wrnodev), and every later run of the corner takes it as .nodeset lines, leaving out the nodes held by .ic. With a 1 TOhm shunt on every node (entry 5), which KLU needs to place a nodeset on any node, the runs then converge without stepping. The 2 ns and 57 ns conversions at fast_hot read the same codes (30 and 1112) with the shunt as without it, and the 2 ns one with the guess as without it, vring at the hit within 0.1 uV (runs by hand of the decks of that time); the other conversions and corners are not compared (chan_shunt in signoff/pending).
 2. With the same merge the 2 ns and 9 ns chan conversions at tt read valid low and code 4095. The ring started from its park pattern with the wavefront at n0, and a static start is not a steady state of the multi-path ring: n0, n1 and n2 flipped within 5 ps of each other, and the first pulse of n0 lasted 340 ps against 450 ps in steady running (extracted core at tt and 0.77 V, start from park with ideal en). The tap path to the counter, a ratioed level shift with about 380 ps of delay, swallowed that pulse, so the count was one low and the 2 ns code came out negative. Fix: the ring parks in the state of phase 14, with the wavefront at n5, so n0 rises four phases after the start with a first pulse of 525 ps, and the readout reads the code as 18 periods plus the phase. The 2 ns and 9 ns conversions at tt then read valid (chan at tt, extracted core).
 3. The wake deck released pd 0.35 ns after the stop pulse began its fall, which at slow_cold still made an early gated edge through the pin's 50 Ohm and the pd inverter. Fix: the release comes 2 ns after the falling edge. In that run ready still rose on the 5th gated edge, not the plan's 7th (entry 8).
 4. At fast_hot (1.32 V, vring 0.661 V) the ratioed level shift of the tap path fell in 570 ps and rose in 215 ps, so the taps' low pulses were 95 ps wide and the counter missed the first one: every interval of 9 ns or more read one period (18 LSB) low, and the line was 14.9 LSB off (chan at fast_hot, extracted core). Fix: the level shift's pull-up is 0.3 um wide against 1.3 um for its pull-down, and the tap buffer is 0.6 um on both sides; in ring-only start decks on the extracted core the narrowest tap pulse is then at least 210 ps at tt, slow_cold and fast_hot.
