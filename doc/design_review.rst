@@ -202,8 +202,8 @@ its severity, the fix and the test or run that covers it, with its result.
    * - D4
      - Code steps of 2 to 2.7 %, and 63 steps cannot span the corners at 1.5 %.
      - serious
-     - None yet. The step analysis and the three attempts to reduce the spread of S are not made.
-     - Still open (reg_step_size in signoff/pending). With the extracted core S is 2.5 to 3.2, and one code moves the LSB by about 2.7 % at slow_cold's code 58.
+     - None yet. The step analysis is made (section 3 of the plan): the corners' window of 0.665 V to 0.878 V on the extracted core needs 54 steps of 1.5 % by the integral of S d ln(vring), 62 with the spare codes, while a string graded for the largest S needs 65. The three attempts to reduce the spread of S are not made.
+     - Still open (reg_step_size in signoff/pending). With the extracted core S is 2.59 to 3.03 (noise bench), and one code moves the LSB by about 2.7 % at slow_cold's code 58.
    * - D5
      - Extra node capacitance leaves slow_cold unable to reach 50 ps; code 59 outside the window.
      - serious
@@ -232,8 +232,8 @@ its severity, the fix and the test or run that covers it, with its result.
    * - D10
      - CI took 79 min on 8 cores and 445 CPU minutes.
      - serious
-     - chan converts one interval a deck from the settled supply, three decks at a time, longest first; the wake deck ends when valid rises; the first chan run stops 5 ns in.
-     - Not met. The CI run of commit eca704b took 239.1 CPU minutes and 36.0 minutes on 8 cores; the wake decks took 23 to 32 minutes of CPU each and the power deck ran into its time-out (ci_cost in signoff/pending). chan at tt took about 40 CPU minutes before the merges of this landing. ngspice's own trtol of 1 in decks with A devices doubles the run time, and trtol 7 moves codes by 4 to 7 LSB, so it is kept.
+     - chan converts one interval a deck from the settled supply, three decks at a time, longest first, each from an operating point found once and given as a starting guess; the wake deck ends when valid rises and runs with trtol 7, which moved its figures by 0.12 ns at most; the power deck comes up through the pins like chan.
+     - Partly met. The CI run of commit c7d3368 took 29.5 minutes on 8 cores (limit 30), and its longest deck, the wake deck at fast_hot, 18.9 minutes of CPU (limit 20); it took 218.2 CPU minutes by make check's count against 150, of which chan takes 57 to 63 minutes a corner by signoff's log (ci_cost in signoff/pending). trtol 7 moves chan's codes by 4 to 7 LSB, so chan keeps ngspice's own setting.
    * - D11
      - Pending rows that were not true, and misses that were not listed.
      - moderate
@@ -243,7 +243,7 @@ its severity, the fix and the test or run that covers it, with its result.
      - CI did not install patch; the README's test command was CI itself.
      - minor
      - .ci/run installs make, python3 and patch; the README's test command is make check.
-     - The CI run of commit eca704b on a clean clone with an empty HOME installed its packages and ran make check; it ended with SIGNOFF FAIL on the power row, which is now listed.
+     - The CI run of commit c7d3368 on a clean clone with an empty HOME installed its packages and ran make check; both configurations ended SIGNOFF OPEN, with linearity_tt, linearity, disc_offset, wake, pd_current, power and reg_stability met at every corner that they name.
 
 5 Review of the repaired plan
 ============================

@@ -34,42 +34,39 @@ hand-written SPICE (spice/), and the logic is SystemVerilog (rtl/).
 
 ## 2 Results
 
-The table below gives the figures of the CI run of commit eca704b (`make check` on a clean
-clone); the run of commit 6deecdc, which bounds the power deck's time-out, gave the same rows.
-That run took 33.1 minutes on 8 cores and 205.9 CPU minutes by make check's count of its child
-processes, while signoff's own log counts 237.9 minutes of ngspice CPU in 138 decks, the longest
-the wake deck at tt with 28.2 minutes. Both miss the limits of 150 CPU minutes, 30 minutes and
-20 minutes a deck, and a machine with 2 cores would need about 2 hours (ci_cost in
-signoff/pending). Every figure comes from a simulation of
-the schematics of the blocks with the extracted ring core, by the benches in benches/, run by
-`signoff run signoff/slicetimer.toml`.
+The table below gives the figures of the CI run of commit c7d3368 (`.ci/run` on a clean clone
+with an empty HOME). That run took 29.5 minutes on 8 cores and 218.2 CPU minutes by make check's
+count of its child processes, while signoff's own log counts 256.1 minutes of ngspice CPU in 152
+decks, the longest the wake deck at fast_hot with 18.9 minutes. The wall time and the longest
+deck are within the limits of 30 and 20 minutes; the CPU time misses the limit of 150 minutes,
+and a machine with 2 cores would need about 2 hours (ci_cost in signoff/pending). Every figure
+comes from a simulation of the schematics of the blocks with the extracted ring core, by the
+benches in benches/, run by `signoff run signoff/slicetimer.toml`; phase_top_code is a row of
+signoff/mgro_core.toml.
 
 | Row                   | Limit            | tt           | slow_cold    | fast_hot     | Bench    |
 |-----------------------|------------------|--------------|--------------|--------------|----------|
-| linearity             | at most 1.5 LSB  | not measured | not measured | 47.9 (unmet) | chan     |
-| range_57ns (valid)    | 1                | not measured | not measured | 1            | chan     |
+| linearity             | at most 1.5 LSB  | 1.29         | 1.21         | 1.00         | chan     |
+| LSB at the corner code| (50 ps after cal)| 51.23 ps     | 51.39 ps     | 50.85 ps     | chan     |
+| range_57ns (valid)    | 1                | 1            | 1            | 1            | chan     |
 | disc_offset (sigma)   | at most 3 mV     | 1.40         |              |              | offset   |
-| wake                  | at most 1000 ns  | 433.6        | 368.7        | 433.0        | wake     |
-| ready_after_settling  | at least 0 ns    | 135.0        | 2.2          | 179.7        | wake     |
-| no_false_start        | 0                | 0            | 0            | 1 (unmet)    | wake     |
+| wake                  | at most 1000 ns  | 499.9        | 501.3        | 499.2        | wake     |
+| ready_after_settling  | at least 0 ns    | 201.3        | 135.0        | 246.0        | wake     |
+| ready_edge            | 7                | 7            | 7            | 7            | wake     |
+| no_false_start        | 0                | 0            | 0            | 0            | wake     |
 | pd_current            | at most 2 uA     | 0.11         | 0.07         | 1.30         | pd       |
-| power                 | at most 3 mW     | not measured |              |              | power    |
+| power                 | at most 3 mW     | 2.05         |              |              | power    |
 | reg_stability         | at least 60 deg  | 72.9         | 80.1         | 67.9         | loop     |
-| reg_settle            | at most 300 ns   | 240.1        | 291.5        | 206.8        | reg_wake |
-| reg_step              | at most 389.4 ns | 116.5        | 179.4        | 99.4         | reg_step |
+| reg_settle            | at most 300 ns   | 240.0        | 291.4        | 206.7        | reg_wake |
+| reg_step              | at most 389.4 ns | 116.1        | 179.1        | 99.1         | reg_step |
 | code_retention        | 0 failures       | 0            | 0            | 0            | retain   |
-| phase_top_code        | at most 44 ps    |              | 42.97        |              | phase    |
+| jitter (stretch)      | at most 20 ps    | 54.4 (unmet) | 51.4 (unmet) | 73.9 (unmet) | noise    |
+| phase_top_code        | at most 44 ps    |              | 42.95        |              | phase    |
 
-The chan bench does not convert the short intervals at tt, its operating point fails at
-slow_cold, and at fast_hot its codes lie far off their line; before the regulator, the drawn core
-and the front end's wake-up were merged, the channel met the linearity row at every corner. The
-power deck's operating point did not converge within its time-out. The jitter estimate was not
-measured in that run, because the noise deck then held a schematic ring stage that the extracted
-core does not contain. It now takes the ring's share from a second extracted core, and its runs
-by `signoff sim` at each corner (section 6 of the architecture document) give 51 to 74 ps at
-20 ns against the 20 ps of the stretch row. The rows lsb,
-model_agreement, dnl and inl wait for the controller and the model. Every one of these is listed
-in signoff/pending with its reason. phase_top_code is a row of signoff/mgro_core.toml.
+Until the controller exists, the LSB is that of the corner's fixed code, not a calibrated one.
+The jitter is an estimate from .noise, most of it from the front end's bias of vg. The rows lsb,
+model_agreement, dnl, inl and the controller's rows wait for the controller and the model. Both
+configurations end SIGNOFF OPEN, with every open row listed in signoff/pending with its reason.
 
 ## 3 Use
 

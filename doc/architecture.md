@@ -180,6 +180,17 @@ tree 66 uV (the noise deck's regulator part alone with the extracted ring's cond
 run with each generator's share, tt). Lowering the gate network's gain to narrow the crossover
 lost phase margin below 60 deg.
 
+One code step moves the LSB by S times its step in ln(vring), so a step under 1.5 % needs a step in
+ln(vring) under 0.0149/S. The corners' codes of 50 ps lie at 0.665 V (fast_hot), 0.776 V (tt) and
+0.878 V (slow_cold) on the extracted core (phase bench). The integral of S d ln(vring) over that
+window, with S taken linear between the three values of the table above, is 0.80, which is 54
+steps of 1.5 %, and with 4 codes to spare at each end 62 of the 63 steps. A string graded to that
+integral therefore just fits. A corner's calibrated code can however lie anywhere in the window
+under mismatch, and a string graded for the largest S (3.03) everywhere needs 57 steps and 65
+with the spare codes, which six bits do not hold. The present string has equal steps of 2 to 2.7 %
+(reg_step_size in signoff/pending), and no attempt to narrow the spread of S between the corners
+is made yet.
+
 ## 4 Conversion sequence
 
 A conversion runs as follows. Times are after the stop edge unless stated.
@@ -342,6 +353,16 @@ keeps the last known level of each input, so that a slow capture edge is counted
 ngspice cuts trtol to 1 in a deck with XSPICE devices. The chan decks keep that setting, since
 trtol 7 moved their codes by up to 7 LSB. The wake deck sets it back to 7, which moved its
 figures by 0.12 ns at most at slow_cold and cut its CPU time from 1035 s to 605 s.
+
+chan converts one interval a deck. Each deck brings the channel up through its pins (a reset
+pulse, two release edges and one empty conversion) from the ring supply settled in a separate
+deck with the dummy ring running. The reset makes the string see the cleared register's code for
+1 to 3 ns, and the loop's answer to that lasts longer than the deck, so vring and the zero start
+off their settled values by what three short runs of the deck measure at 20 ns, and the hits of
+the linearity intervals come at 20 ns or later. The range conversion keeps its hit right after
+the empty conversion's dead time, as the longest interval at the fastest stop clock has it. The
+deck's operating point without its initial conditions is found once and given to every run as
+.nodeset lines, with a 1 TOhm shunt on every node so that KLU can place them.
 
 ## 6 Verification
 
