@@ -218,7 +218,7 @@ its severity, the fix and the test or run that covers it, with its result.
      - Odd and even phases of the frozen ring may differ by 0.2 to 0.4 LSB.
      - serious
      - Measured first, not yet fixed.
-     - freeze_sweep at tt on the extracted core, 41 stop edges 5 ps apart: code widths 0.68, 1.34 and 0.66 LSB, an odd and even difference of 0.68 LSB against 0.2 (freeze_asymmetry in signoff/pending). slow_cold and fast_hot not run.
+     - freeze_sweep on the extracted core, 41 stop edges LSB/10 apart: odd and even differences of 0.68 LSB (tt), 1.06 LSB (slow_cold) and 0.80 LSB (fast_hot) against 0.2 (freeze_asymmetry in signoff/pending); the cause is not fixed.
    * - D8
      - Ideal drive inside the macro, and control pins with no source impedance.
      - moderate

@@ -521,4 +521,6 @@ of LSB/10 and places each node's crossing of vring/2 between two steps. The code
 crossings of n6, n7, n8 and n0 are 0.68, 1.34 and 0.66 LSB wide, where the free-running phases are
 1.16, 0.88 and 1.10 LSB. A rising node is thus caught about 24 ps later than a falling one, and
 neighbouring codes differ by up to 0.68 LSB, against the 0.2 LSB of the budget. The sweep reads the
-frozen nodes 0.37 ns to 0.57 ns after the freeze edge, and slow_cold and fast_hot were not run.
+frozen nodes 0.37 ns to 0.57 ns after the freeze edge. The same sweep at slow_cold (0.878 V) gives
+widths of 1.53, 0.48 and 1.54 LSB, a difference of 1.06 LSB, and at fast_hot (0.665 V) 0.62, 1.40
+and 0.60 LSB, a difference of 0.80 LSB (runs by hand on the extracted core of CI run c7d3368).
