@@ -91,6 +91,19 @@ def nodesets(text, template):
     return lines
 
 
+def stdcells_path():
+    """The kit's standard-cell netlist under PDK_ROOT."""
+    return os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
+                        "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+
+def require_files(*paths):
+    """Raise RunError for the first of PATHS that does not exist."""
+    for path in paths:
+        if not os.path.isfile(path):
+            raise RunError(f"{path} does not exist")
+
+
 def conversion_name(interval):
     return "c9" if interval == RANGE_NS else f"c{INTERVALS_NS.index(interval) + 1}"
 
@@ -277,19 +290,15 @@ def main(argv=None):
     except KeyError as error:
         print(f"chan: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
-                            "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    stdcells = stdcells_path()
     cosim = os.path.join(ROOT, "build", "rtl", "readout_ready1.vvp")
-    for path in (cosim, stdcells):
-        if not os.path.isfile(path):
-            print(f"chan: {path} does not exist", file=sys.stderr)
-            return 1
     with open(os.path.join(HERE, "chan_settle.sp"), encoding="utf-8") as handle:
         settle_template = handle.read()
     with open(os.path.join(HERE, "chan.sp"), encoding="utf-8") as handle:
         template = handle.read()
 
     try:
+        require_files(cosim, stdcells)
         first = min(INTERVALS_NS)
         with open(os.path.join(folder, "settle.sp"), "w", encoding="utf-8") as handle:
             handle.write(assemble(settle_template, "* chan settle", header, netlist, None, {}))

@@ -137,16 +137,15 @@ end
 
 * offset runs: only the supply's excursion after the reset, up to the earliest hit
 if $&offset_run
-  save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.xreg.zero)
+  save v(vring) v(xdut.xana.xreg.zero)
   tran 50p $&t_check_end
   meas tran vring_check find v(vring) at=$&t_check
   meas tran zero_check find v(xdut.xana.xreg.zero) at=$&t_check
-  meas tran gate_check find v(xdut.xana.xreg.gate) at=$&t_check
   rusage time
   quit
 end
 
-save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.xreg.zero) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9)
+save v(vring) v(xdut.xana.xreg.gate) v(xdut.xana.en_dummy) v(valid) v(ready) v(code11) v(code10) v(code9)
 + v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 tran 50p $&t_end
 echo interval_ns = $&interval_ns

@@ -86,13 +86,10 @@ def main():
     except KeyError as error:
         print(f"power: {error.args[0]} is not set", file=sys.stderr)
         return 1
-    stdcells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.ref",
-                            "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+    stdcells = chan.stdcells_path()
     cosim = os.path.join(ROOT, "build", "rtl", "readout_ready1.vvp")
     try:
-        for path in (cosim, stdcells):
-            if not os.path.isfile(path):
-                raise PowerError(f"{path} does not exist")
+        chan.require_files(cosim, stdcells)
         with open(os.path.join(HERE, "chan_settle.sp"), encoding="utf-8") as handle:
             settle = chan.assemble(handle.read(), "* power settle", header, netlist, None, {})
         with open(os.path.join(folder, "settle.sp"), "w", encoding="utf-8") as handle:

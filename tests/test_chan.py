@@ -101,6 +101,30 @@ class Deck(unittest.TestCase):
         self.assertEqual(chan.conversion_name(chan.RANGE_NS), "c9")
 
 
+class Inputs(unittest.TestCase):
+
+    def test_missing_file_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            present = os.path.join(folder, "cells.spice")
+            open(present, "w", encoding="utf-8").close()
+            chan.require_files(present)
+            missing = os.path.join(folder, "readout.vvp")
+            with self.assertRaisesRegex(chan.RunError, "readout.vvp does not exist"):
+                chan.require_files(present, missing)
+
+    def test_stdcells_under_pdk_root(self):
+        old = os.environ.get("PDK_ROOT")
+        os.environ["PDK_ROOT"] = "/kits"
+        try:
+            self.assertEqual(chan.stdcells_path(),
+                             "/kits/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        finally:
+            if old is None:
+                del os.environ["PDK_ROOT"]
+            else:
+                os.environ["PDK_ROOT"] = old
+
+
 class Nodesets(unittest.TestCase):
 
     TEMPLATE = ".ic v(vring)={vring_settled} v(xdut.xana.xreg.gate)={gate_settled}\n.end\n"
