@@ -233,7 +233,7 @@ its severity, the fix and the test or run that covers it, with its result.
      - CI took 79 min on 8 cores and 445 CPU minutes.
      - serious
      - chan converts one interval a deck from the settled supply, three decks at a time, longest first, each from an operating point found once and given as a starting guess; the wake deck ends when valid rises and runs with trtol 7, which moved its figures by 0.12 ns at most; the power deck comes up through the pins like chan.
-     - Partly met. The CI run of commit c7d3368 took 29.5 minutes on 8 cores (limit 30), and its longest deck, the wake deck at fast_hot, 18.9 minutes of CPU (limit 20); it took 218.2 CPU minutes by make check's count against 150, of which chan takes 57 to 63 minutes a corner by signoff's log (ci_cost in signoff/pending). trtol 7 moves chan's codes by 4 to 7 LSB, so chan keeps ngspice's own setting.
+     - Partly met. The CI run of commit 8b53e58 took 27.5 minutes on 8 cores (limit 30), and its longest deck, the wake deck at fast_hot, 19.2 minutes of CPU (limit 20); it took 206.4 CPU minutes by make check's count against 150, of which chan takes 57 to 63 minutes a corner by signoff's log (ci_cost in signoff/pending). trtol 7 moves chan's codes by 4 to 7 LSB, so chan keeps ngspice's own setting.
    * - D11
      - Pending rows that were not true, and misses that were not listed.
      - moderate

@@ -35,10 +35,10 @@ hand-written SPICE (spice/), and the logic is SystemVerilog (rtl/).
 ## 2 Results
 
 The table below gives the figures of the CI run of commit c7d3368 (`.ci/run` on a clean clone
-with an empty HOME), which the run of commit 6f41e56 repeated to the last digit. The later run
-took 28.8 minutes on 8 cores and 213.3 CPU minutes by make check's count of its child processes,
-while signoff's own log counts 255.2 minutes of ngspice CPU in 152 decks, the longest the wake
-deck at fast_hot with 19.6 minutes. The wall time and the longest
+with an empty HOME), which the runs of commits 6f41e56 and 8b53e58 repeated to the last digit.
+The run of commit 8b53e58 took 27.5 minutes on 8 cores and 206.4 CPU minutes by make check's
+count of its child processes, while signoff's own log counts 247.8 minutes of ngspice CPU in 152
+decks, the longest the wake deck at fast_hot with 19.2 minutes. The wall time and the longest
 deck are within the limits of 30 and 20 minutes; the CPU time misses the limit of 150 minutes,
 and a machine with 2 cores would need about 2 hours (ci_cost in signoff/pending). Every figure
 comes from a simulation of the schematics of the blocks with the extracted ring core, by the
