@@ -5,7 +5,8 @@ slicetimer is a one-channel SiPM timing macro for IHP SG13G2, built from sg13_lv
 SiPM, discriminates its leading edge and converts the time from the hit to the next stop-clock
 edge with a multi-path gated ring oscillator (MGRO) TDC of 50 ps LSB over a 57 ns range. The
 ring runs from its own regulated supply, whose six-bit code sets the LSB, and that code is held
-in an always-on register through power-down. The macro has a power-down pin and a defined
+in an always-on register through power-down. A calibration holds for the temperature and supply
+at which it ran, so a change of either needs a new calibration. The macro has a power-down pin and a defined
 wake-up.
 
 The whole channel exists at transistor level and converts with the readout logic in

@@ -15,7 +15,8 @@ The ring runs from its own supply vring, made from the reference pin vref by a s
 and a PMOS pass device. A 6-bit rppd string in the feedback path sets vring and is the
 calibration knob. The calibration controller converts a 40 ns reference interval and
 binary-searches the supply code until the conversion reads 800. The committed code sits in a
-six-bit register on the always-on supply, so it survives power-down.
+six-bit register on the always-on supply, so it survives power-down. A calibration holds for the
+temperature and supply at which it ran, so a change of either needs a new calibration.
 
 The signal flow is shown below.
 
@@ -153,7 +154,7 @@ corner a run. The noise bench runs the extracted ring core, and S is measured on
 
 | Figure                                                     | tt       | slow_cold | fast_hot | Bench    |
 |------------------------------------------------------------|----------|-----------|----------|----------|
-| Own code (benches/corner_code.inc)                         | 41       | 59        | 13       | -        |
+| Own code (benches/corner_code.inc)                         | 40       | 58        | 14       | -        |
 | vring at the own code, parked load                         | 0.784 V  | 0.892 V   | 0.665 V  | loop     |
 | Ring current at the own code                               | 0.305 mA | 0.324 mA  | 0.273 mA | loop     |
 | Ring dI/dV at the own code                                 | 1.60 mS  | 1.49 mS   | 1.52 mS  | loop     |
@@ -208,12 +209,14 @@ A conversion runs as follows. Times are after the stop edge unless stated.
 The times in the table are the plan. The taps after the stop edge are kit RC sections between
 sg13g2 inverters, each ANDed with stopped so that all end together when stopped clears, and they
 spread with process and temperature. The counter must have finished rippling before capture (its
-seven bits take 1.8 ns at ss, 1.08 V, -20 C after the last n0 edge), and park must have settled
-before rearm. The dead time must stay at or below 6.66 ns at every corner, so that with the stop
-clock at 15.4 MHz within 2 % (63.66 ns to 66.26 ns) an interval of 57 ns is always accepted. The
-longest accepted interval is about 60.3 ns, which is 1205 codes at 50 ps and 1255 at the 48 ps
-that the lsb row accepts, well inside the valid codes 0 to 2290. A hit in the dead time is ignored. The
-counter is cleared from re-park to rearm, while the parked ring holds n0 low, so no reset is
+seven bits take 1.8 ns at ss, 1.08 V, -20 C after the last n0 edge). At ss, 1.08 V, -20 C with
+resistors and capacitors bcs the channel fails: capture comes before a long carry of the counter
+has finished, so a conversion that ends just after one reads invalid or a wrong code flagged
+valid. Park must have settled before rearm. The dead time must stay at or below 6.66 ns at every
+corner, so that with the stop clock at 15.4 MHz within 2 % (63.66 ns to 66.26 ns) an interval of
+57 ns is always accepted. The longest accepted interval is about 60.3 ns, which is 1205 codes at
+50 ps and 1255 at the 48 ps that the lsb row accepts, well inside the valid codes 0 to 2290. A hit
+in the dead time is ignored. The counter is cleared from re-park to rearm, while the parked ring holds n0 low, so no reset is
 released at the hit and the first n0 edge cannot race it.
 
 ## 5 Budgets
