@@ -97,6 +97,18 @@ def stdcells_path():
                         "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 
+def signoff_run(environ=None):
+    """Folder, supply, header and netlist that signoff gives a command bench."""
+    environ = os.environ if environ is None else environ
+    try:
+        return (environ["SIGNOFF_DIR"], float(environ["SIGNOFF_VDD"]), environ["SIGNOFF_HEADER"],
+                environ["SIGNOFF_NETLIST"])
+    except KeyError as error:
+        raise RunError(f"{error.args[0]} is not set") from None
+    except ValueError:
+        raise RunError(f"SIGNOFF_VDD '{environ['SIGNOFF_VDD']}' is not a number") from None
+
+
 def require_files(*paths):
     """Raise RunError for the first of PATHS that does not exist."""
     for path in paths:
@@ -283,12 +295,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"chan: {error.args[0]} is not set", file=sys.stderr)
+        folder, vdd, header, netlist = signoff_run()
+    except RunError as error:
+        print(f"chan: {error}", file=sys.stderr)
         return 1
     stdcells = stdcells_path()
     cosim = os.path.join(ROOT, "build", "rtl", "readout_ready1.vvp")

@@ -80,11 +80,9 @@ def judge(figures, state):
 
 def main():
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"power: {error.args[0]} is not set", file=sys.stderr)
+        folder, _, header, netlist = chan.signoff_run()
+    except chan.RunError as error:
+        print(f"power: {error}", file=sys.stderr)
         return 1
     stdcells = chan.stdcells_path()
     cosim = os.path.join(ROOT, "build", "rtl", "readout_ready1.vvp")

@@ -142,8 +142,8 @@ def wake_deck(template, period_ns, header, netlist, stdcells, root=ROOT):
 FIRST_STOP_NS = 5.0
 SIPM_PHOTONS = 20
 THRESHOLD = 4
-CORNER_CODE = {"tt": 41, "slow_cold": 59, "fast_hot": 13}
-SPICE = ["reg", "gate", "counter", "always_on", "slicetimer_ana", "slicetimer"]
+CORNER_CODE = {"tt": 41, "slow_cold": 59, "fast_hot": 15}
+SPICE = ["reg", "gate", "counter", "conversion", "always_on", "slicetimer_ana", "slicetimer"]
 
 
 def min_gap(edges):
@@ -205,11 +205,11 @@ def channel_deck(title, corner, header, netlist, cosim, stdcells, state, edges, 
     # steady state: the switched logic out of reset, idle, trial code selected
     lines += ["* start in the running state with the code selected",
               ".ic v(xdut.xana.xalways.xsync1.net5)={vdd} v(xdut.xana.xalways.xsync2.net5)={vdd}",
-              ".ic v(xdut.xana.xgate.xrun.net5)=0 v(xdut.xana.xgate.xstopped.net5)=0",
-              ".ic v(xdut.xana.xgate.xstarted.net5)=0",
+              ".ic v(xdut.xana.xconv.xgate.xrun.net5)=0 v(xdut.xana.xconv.xgate.xstopped.net5)=0",
+              ".ic v(xdut.xana.xconv.xgate.xstarted.net5)=0",
               f".ic v(vring)={state['vring']:.5f} v(xdut.xana.xreg.gate)={state['gate']:.5f}"
               f" v(xdut.xana.xreg.zero)={state['zero']:.5f}",
-              ".ic " + " ".join(f"v(xdut.xana.d{k})={0.8 * (k % 2):.1f}" for k in range(9)), ""]
+              ".ic " + " ".join(f"v(xdut.xana.xconv.d{k})={0.8 * (k % 2):.1f}" for k in range(9)), ""]
 
     lines.append(f'.model readout_logic d_cosim simulation="ivlng" sim_args=["{cosim}"]')
     end = max(time for _, time, _ in samples) + 1
@@ -379,10 +379,10 @@ def r1(run):
                 dead_edge = edges[k]
                 measures += crossing("dead_hit_s", "xdut.xana.hit", level, "rise",
                                      dead_edge + hit_after)
-                measures += crossing("dead_rearm_s", "xdut.xana.xgate.stopped", level, "fall",
+                measures += crossing("dead_rearm_s", "xdut.xana.xconv.xgate.stopped", level, "fall",
                                      dead_edge)
         text = run.channel(f"review {deck}", edges, hits, samples, state)
-        run.write(deck, extend_deck(text, ["xdut.xana.hit", "xdut.xana.xgate.stopped"], measures))
+        run.write(deck, extend_deck(text, ["xdut.xana.hit", "xdut.xana.xconv.xgate.stopped"], measures))
     figures = run.run(list(R1_DECKS))
 
     lines = []

@@ -140,12 +140,9 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=None, help="stop period in ns (default: the deck's)")
     args = parser.parse_args(argv)
     try:
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"wake: {error.args[0]} is not set", file=sys.stderr)
+        folder, vdd, header, netlist = chan.signoff_run()
+    except chan.RunError as error:
+        print(f"wake: {error}", file=sys.stderr)
         return 1
     stdcells = chan.stdcells_path()
     cosim = os.path.join(ROOT, "build", "rtl", "readout.vvp")

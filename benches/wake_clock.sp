@@ -15,6 +15,7 @@ wake_clock bench
 .include $ROOT/spice/reg.spice
 .include $ROOT/spice/gate.spice
 .include $ROOT/spice/counter.spice
+.include $ROOT/spice/conversion.spice
 .include $ROOT/spice/always_on.spice
 .include $ROOT/spice/slicetimer_ana.spice
 .include $ROOT/spice/slicetimer.spice

@@ -203,7 +203,7 @@ its severity, the fix and the test or run that covers it, with its result.
      - Code steps of 2 to 2.7 %, and 63 steps cannot span the corners at 1.5 %.
      - serious
      - None yet. The step analysis is made (section 3 of the plan): the corners' window of 0.665 V to 0.878 V on the extracted core needs 54 steps of 1.5 % by the integral of S d ln(vring), 62 with the spare codes, while a string graded for the largest S needs 65. The three attempts to reduce the spread of S are not made.
-     - Still open (reg_step_size in signoff/pending). With the extracted core S is 2.59 to 3.03 (noise bench), and one code moves the LSB by about 2.7 % at slow_cold's code 58.
+     - Still open (reg_step_size in signoff/pending). With the extracted core S is 2.59 to 3.03 (noise bench), and one code moves the LSB by about 2.7 % near slow_cold's code.
    * - D5
      - Extra node capacitance leaves slow_cold unable to reach 50 ps; code 59 outside the window.
      - serious
@@ -351,3 +351,45 @@ bridges were worked through with no fault found.
      - The plan gave two valid ranges, counts without the start code, and the name armed for both a conversion step and the latch.
      - minor
      - Fixed in the plan: one range (0 to 2290), the step is called idle, and n0 is named as the fifth node to cross.
+
+7 Review of the faster park and rearm
+=====================================
+
+The conversion sequence changed so that a hit 6.66 ns after a stop edge, the earliest hit of a
+57 ns interval at the fastest stop clock, is taken on a parked ring at slow_cold: park follows the
+clear directly, the park devices and their drivers are wider, the re-park and rearm taps are
+shorter, and the corner codes moved by one. A fresh paper review of the changed plan against the
+specification alone found the cases below. The dead time against the 57 ns hit, the longest
+interval, hits before re-park and during the clear, the park NAND in reset and across power-down,
+the half bit during reset and the wake timing were worked through with no fault found. Its other
+findings concern parts that the change did not touch and that signoff/pending already lists
+(ring_current, code_window, freeze_asymmetry and crossings).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 8 46
+
+   * - No
+     - Failing case
+     - Severity
+     - Status
+   * - X1
+     - At slow_cold a hit 6.66 ns after a stop edge was not taken (rearm 6.75 ns), and one 7.07 ns after it read 11 codes low and valid (5 ps step), since park ended 8.2 to 9.6 ns after the edge.
+     - serious
+     - Fixed: rearm 5.93 ns, park 5.82 ns. The rearm bench (rows rearm_taken, rearm_linearity) takes all four hits within 0.76 LSB at every corner and at ss, 1.08 V, 85 C.
+   * - X2
+     - At tt and fast_hot rearm comes 0.16 ns and 0.25 ns before park has settled, so a hit in that gap (an interval of 59.5 to 63.2 ns) is taken on a ring not yet parked, and only one hand-run point checks it.
+     - moderate
+     - Open (rearm_gap in signoff/pending). A rearm that waits for park would need a park-done signal; a longer rearm tap scaled to fast_hot lands at 6.61 ns at slow_cold. A hit 0.05 ns after rearm read the same code as a late one at tt and fast_hot (hand runs).
+   * - X3
+     - Capture leads the fall of clear_n by 0.23 ns at fast_hot, which with the counter's reset-to-output is the whole hold margin of the readout's capture registers, and no row checks that path.
+     - moderate
+     - Open (capture_hold in signoff/pending), for the flow script of the logic, which is not built.
+   * - X4
+     - The faster park of the main ring and of the dummy takes its charge from vring in a shorter time, and the rearm bench's ideal vring cannot show the step.
+     - moderate
+     - Open. The charge moved is unchanged, about 0.8 mV on the 235 pF of vring by estimate; the step at the hit and the stop edge is measured by the review runs, which are not run at every corner (review_runs).
+   * - X5
+     - The wider park devices slow the ring by 1.6 %, which takes 0.7 ps from the margin of phase_top_code and leaves the loaded code 63 at slow_cold further short of 44 ps.
+     - moderate
+     - Open, as ring_current: 43.64 ps at 0.93 V (phase bench, extracted core), while code 63 gives 0.910 V loaded.

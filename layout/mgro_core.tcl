@@ -25,8 +25,8 @@ device MPE      8.00  0.13 2   ;# enable in series with the inputs, 1.7 times as
 device MNE      2.38  0.13 2
 device MPRST    0.30  0.13 1   ;# reset of pull_up and pull_down, minimum
 device MNRST    0.15  0.13 1
-device MPPARK   0.30  0.13 1   ;# park, minimum, parks in well under 2 ns
-device MNPARK   0.15  0.13 1
+device MPPARK   1.20  0.13 1   ;# park within 10 percent 0.9 ns after park_ring at slow_cold
+device MNPARK   0.45  0.13 1   ;# gate at vdd, so a third of the PMOS
 
 # node taps, unchanged: about 3 percent of the node load
 device MPT      0.45  0.13 1
@@ -44,15 +44,15 @@ device MNENB1   3.84  0.13 4
 device MPENB2   27.24 0.13 12  ;# nine enable gates, freeze edge meets en_ring
 device MNENB2   13.56 0.13 12  ;# fast enb_ring fall, PMOS enable leads at start
 
-# park drivers, minimum
-device MPPARK1  0.30  0.13 1
-device MNPARK1  0.15  0.13 1
-device MPPARK2  0.60  0.13 1
-device MNPARK2  0.30  0.13 1
-device MPPARKB1 0.30  0.13 1
-device MNPARKB1 0.15  0.13 1
-device MPPARKB2 0.60  0.13 1
-device MNPARKB2 0.30  0.13 1
+# park drivers, three times minimum for a fast park edge
+device MPPARK1  0.90  0.13 1
+device MNPARK1  0.45  0.13 1
+device MPPARK2  1.80  0.13 1
+device MNPARK2  0.90  0.13 1
+device MPPARKB1 0.90  0.13 1
+device MNPARKB1 0.45  0.13 1
+device MPPARKB2 1.80  0.13 1
+device MNPARKB2 0.90  0.13 1
 
 # level shift and tap driver of n0
 device MPTP     2.00  0.13 1

@@ -52,10 +52,10 @@ def stage(folder):
               note="gate at vdd, narrow, sets the fall against the rise; 1.7 times as the inputs")
 
     sheet.text(-400, 300, "park devices, same drain load on every node")
-    sheet.mos("n", "MNPARK", -400, 420, d="out", g="park_low", s="vss", b="vss", w=0.15, l=L_MIN,
-              note="minimum, gate at vdd parks in well under 2 ns")
-    sheet.mos("p", "MPPARK", 0, 420, d="out", g="park_highb", s="vring", b="vring", w=0.3, l=L_MIN,
-              note="gate drive only vring, so twice the NMOS")
+    sheet.mos("n", "MNPARK", -400, 420, d="out", g="park_low", s="vss", b="vss", w=0.45, l=L_MIN,
+              note="gate at vdd; parked within 10 percent 0.9 ns after park_ring at slow_cold")
+    sheet.mos("p", "MPPARK", 0, 420, d="out", g="park_highb", s="vring", b="vring", w=1.2, l=L_MIN,
+              note="gate drive only vring, so 2.7 times the NMOS; wider slows the ring")
 
     sheet.text(-400, 550, "Reset pull_up and pull_down while parked. Where all three inputs are off, the")
     sheet.text(-400, 580, "node would float and keep the last run, and the next start would differ.")
@@ -74,16 +74,17 @@ def stage(folder):
 DRIVERS = [
     ("en",    "en_mid",    "en_ring",    1.7,  3.4, 5.1, 6.64),
     ("enb",   "enb_mid",   "enb_ring",   3.84, 6.8, 13.56, 27.24),
-    ("park",  "park_mid",  "park_ring",  0.15, 0.3, 0.3, 0.6),
-    ("parkb", "parkb_mid", "parkb_ring", 0.15, 0.3, 0.3, 0.6),
+    ("park",  "park_mid",  "park_ring",  0.45, 0.9, 0.9, 1.8),
+    ("parkb", "parkb_mid", "parkb_ring", 0.45, 0.9, 0.9, 1.8),
 ]
 DRIVER_NOTES = {
     "en":    ("about FO3 into the second stage; 1.7 times, as the enable gates",
               "long L, slow en_ring rise, same gate load as 10.2u/0.13u", "fast en_ring fall, freeze edge"),
     "enb":   ("about FO3 into the second stage; 1.7 times, as the enable gates",
               "nine 8u gates plus wire, freeze edge meets en_ring", "fast enb_ring fall, PMOS enable leads at start"),
-    "park":  ("minimum, park timing is loose", "sixteen small gates", "small load"),
-    "parkb": ("minimum, park timing is loose", "thirteen small gates", "small load"),
+    "park":  ("three times minimum, park_ring 0.26 ns after park at slow_cold", "sixteen park gates",
+              "as MPPARK2"),
+    "parkb": ("three times minimum, as park", "thirteen park gates", "as MPPARKB2"),
 }
 
 # node taps: one vring inverter on every node (um)

@@ -38,30 +38,32 @@ xc3      d3_rc   vss          cap_cmim w=5.1e-6 l=5.1e-6 m=1
 xd3b     d3      d3_rc                             vdd_sw vss sg13g2_inv_1
 
 xd4a     d4_in   d3                                vdd_sw vss sg13g2_inv_1
-xr4      d4_in   d4_rc   vss  rppd w=0.5e-6 l=39e-6 m=1 b=0
-xc4      d4_rc   vss          cap_cmim w=2.9e-6 l=2.9e-6 m=1
+xr4      d4_in   d4_rc   vss  rppd w=0.5e-6 l=20e-6 m=1 b=0
+xc4      d4_rc   vss          cap_cmim w=2.0e-6 l=2.0e-6 m=1
 xd4b     d4      d4_rc                             vdd_sw vss sg13g2_inv_1
 
 xd6a     d6_in   d4                                vdd_sw vss sg13g2_inv_1
-xr6      d6_in   d6_rc   vss  rppd w=0.5e-6 l=78e-6 m=1 b=0
-xc6      d6_rc   vss          cap_cmim w=3.2e-6 l=3.2e-6 m=1
+xr6      d6_in   d6_rc   vss  rppd w=0.5e-6 l=39e-6 m=1 b=0
+xc6      d6_rc   vss          cap_cmim w=3.6e-6 l=3.6e-6 m=1
 xd6b     d6      d6_rc                             vdd_sw vss sg13g2_inv_1
 
-* strobe, capture, re-park and rearm at 1.1, 2.7, 3.5 and 4.3 ns (tt)
+* strobe, capture, re-park and rearm at 1.0, 2.7, 3.2 and 4.0 ns (tt), 5.9 ns at slow_cold
 * The counter is cleared from re-park to rearm, while the parked ring holds n0 low,
 * and never at the hit, so its first clock edge cannot race a reset release.
 xstrobe  strobe_raw  d1 stopped                    vdd_sw vss sg13g2_and2_1
 xstrobeb strobe      strobe_raw                    vdd_sw vss sg13g2_buf_4
 xcapture capture     d3 stopped                    vdd_sw vss sg13g2_and2_1
-xrunclr  clear_n     d4 stopped rst_sw             vdd_sw vss sg13g2_a21oi_1
-xstopclr stop_clear_n d6 stopped rst_sw            vdd_sw vss sg13g2_a21oi_1
+xrunclr  clear_n     d4 stopped rst_sw             vdd_sw vss sg13g2_a21oi_2
+xstopclr stop_clear_n d6 stopped rst_sw            vdd_sw vss sg13g2_a21oi_2
 
 * enable and park, main ring
 xen      en_core     stopped run                   vdd_sw vss sg13g2_nor2b_1
 xenm     en_main     en_core                       vdd_sw vss sg13g2_buf_2
 xenbm    enb_main    en_core                       vdd_sw vss sg13g2_inv_2
-xparkm   park_main   run                           vdd_sw vss sg13g2_inv_2
-xparkbm  parkb_main  run                           vdd_sw vss sg13g2_buf_2
+* Park rises with the clear itself rather than after the run flip-flop's reset,
+* so that it settles before the earliest hit of a 57 ns interval at slow_cold.
+xparkm   park_main   run clear_n                   vdd_sw vss sg13g2_nand2_2
+xparkbm  parkb_main  run clear_n                   vdd_sw vss sg13g2_and2_2
 
 * enable and park, dummy ring
 * The dummy runs whenever the main ring does not and is parked while it runs, so the

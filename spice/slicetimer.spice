@@ -4,20 +4,11 @@
 * The readout runs in Icarus through d_cosim; the deck defines its model,
 * readout_logic, because the compiled file's path belongs to the run.
 
-.subckt slicetimer sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start
-+ busy load work5 work4 work3 work2 work1 work0
-+ code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+ valid ready cal_done vring vdd vss
+.subckt readout_port vdd_sw capture rst_sw_n q8 q7 q6 q5 q4 q3 q2 q1 q0 c6 c5 c4 c3 c2 c1 c0
++ half overflow started code_raw11 code_raw10 code_raw9 code_raw8 code_raw7 code_raw6 code_raw5
++ code_raw4 code_raw3 code_raw2 code_raw1 code_raw0 valid_raw ready_raw vss
 
-xana sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start
-+    busy load work5 work4 work3 work2 work1 work0
-+    capture rst_sw_n q8 q7 q6 q5 q4 q3 q2 q1 q0 c6 c5 c4 c3 c2 c1 c0 half overflow started
-+    code_raw11 code_raw10 code_raw9 code_raw8 code_raw7 code_raw6 code_raw5 code_raw4
-+    code_raw3 code_raw2 code_raw1 code_raw0 valid_raw ready_raw vss
-+    code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
-+    valid ready cal_done vring vdd_sw vdd vss slicetimer_ana
-
-* readout
+* readout, bridges and output stage
 * The bridges read vdd_sw-level signals at fixed thresholds, which serve every
 * supply corner from 1.08 V to 1.32 V. The readout's outputs leave through
 * buffers on vdd_sw, so they follow the corner's supply and fall with vdd_sw
@@ -52,5 +43,25 @@ xout1    code_raw1  logic1      vdd_sw vss sg13g2_buf_1
 xout0    code_raw0  logic0      vdd_sw vss sg13g2_buf_1
 xoutv    valid_raw  logic_valid vdd_sw vss sg13g2_buf_1
 xoutr    ready_raw  logic_ready vdd_sw vss sg13g2_buf_1
+
+.ends readout_port
+
+.subckt slicetimer sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start
++ busy load work5 work4 work3 work2 work1 work0
++ code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++ valid ready cal_done vring vdd vss
+
+xana sipm_in ibias vref rst_n pd thr4 thr3 thr2 thr1 thr0 stop cal_en cal_start
++    busy load work5 work4 work3 work2 work1 work0
++    capture rst_sw_n q8 q7 q6 q5 q4 q3 q2 q1 q0 c6 c5 c4 c3 c2 c1 c0 half overflow started
++    code_raw11 code_raw10 code_raw9 code_raw8 code_raw7 code_raw6 code_raw5 code_raw4
++    code_raw3 code_raw2 code_raw1 code_raw0 valid_raw ready_raw vss
++    code11 code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
++    valid ready cal_done vring vdd_sw vdd vss slicetimer_ana
+
+* readout
+xread    vdd_sw capture rst_sw_n q8 q7 q6 q5 q4 q3 q2 q1 q0 c6 c5 c4 c3 c2 c1 c0 half overflow started
++        code_raw11 code_raw10 code_raw9 code_raw8 code_raw7 code_raw6 code_raw5 code_raw4
++        code_raw3 code_raw2 code_raw1 code_raw0 valid_raw ready_raw vss readout_port
 
 .ends slicetimer

@@ -314,3 +314,23 @@ class Settle(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Environment(unittest.TestCase):
+
+    ENVIRON = {"SIGNOFF_DIR": "run", "SIGNOFF_VDD": "1.08", "SIGNOFF_HEADER": "h.spice",
+               "SIGNOFF_NETLIST": "n.spice"}
+
+    def test_known_run(self):
+        self.assertEqual(chan.signoff_run(self.ENVIRON), ("run", 1.08, "h.spice", "n.spice"))
+
+    def test_missing_variable_fails(self):
+        for name in self.ENVIRON:
+            environ = dict(self.ENVIRON)
+            del environ[name]
+            with self.assertRaises(chan.RunError):
+                chan.signoff_run(environ)
+
+    def test_garbled_supply_fails(self):
+        with self.assertRaises(chan.RunError):
+            chan.signoff_run(dict(self.ENVIRON, SIGNOFF_VDD="1.0.8"))

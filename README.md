@@ -13,7 +13,7 @@ The whole channel exists at transistor level and converts with the readout logic
 co-simulation. The ring core is drawn (DRC clean, LVS match), and every whole-channel deck
 simulates its capacitance extraction; the other blocks are simulated from their schematics. The
 calibration controller, the model and the datasheet are not built yet; until the controller
-exists, each bench sets the ring-supply code of its corner (40 at tt, 58 at slow_cold, 14 at
+exists, each bench sets the ring-supply code of its corner (41 at tt, 59 at slow_cold, 15 at
 fast_hot). Everything not met or not built is listed in signoff/pending.
 
 ## 1 Block diagram

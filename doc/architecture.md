@@ -9,7 +9,7 @@ leading edge of that pulse against a trimmed threshold. Its output (hit) starts 
 ring oscillator (MGRO), and the next rising edge of the stop clock freezes it. Nine
 sense-amplifier latches read the frozen ring phase, and a ripple counter holds the number of
 completed ring periods. The readout turns both into a 12-bit code of 50 ps LSB. Codes 0 to 2290
-are valid, so every interval that the stop clock allows (up to 60.3 ns) is measured.
+are valid, so every interval that the stop clock allows (up to 63.2 ns) is measured.
 
 The ring runs from its own supply vring, made from the reference pin vref by a single-stage OTA
 and a PMOS pass device. A 6-bit rppd string in the feedback path sets vring and is the
@@ -76,14 +76,15 @@ SPICE. The blocks are listed below.
 | gate          | SPICE         | sg13g2 cells: pd gating of stop and cal_start (on vdd), run, stopped and started flip-flops, enable and park of both rings, strobe, capture, re-park and rearm taps |
 | counter       | SPICE         | sg13g2_dfrbp_1 ripple counter: six coarse bits and a seventh from their carry, a half bit on the falling edge of n0, a sticky overflow bit on the seventh bit's carry |
 | always_on     | SPICE         | vdd_sw header, reset hold of the switched logic, isolation, code register, vcode select, output clamps |
-| slicetimer_ana | SPICE        | the analog channel: all of the above, two mgro_core instances, vring/2 divider |
+| conversion    | SPICE         | gate, two mgro_core instances, sa_latch x9, cnt_ls, counter, vring/2 divider and the wire loads between them |
+| slicetimer_ana | SPICE        | the analog channel: bias, fe, disc, reg, conversion and always_on        |
 | readout       | SystemVerilog | capture word to code, valid, ready count                                |
 | cal_ctrl      | SystemVerilog | binary search toward code 800 in a working register, final nearest-code step, commit |
 | model         | SystemVerilog | real-number model of ring, regulator (with its slew) and front end      |
 
 The ring is parked between conversions. After the stop edge freezes it, the sense amplifiers read
-the frozen phase, and park then drives every node to the start pattern through weak devices until
-the next hit. A frozen ring on floating nodes creeps forward by leakage, by some 0.3 V/us on a node
+the frozen phase, and park then drives every node to the start pattern through its park devices
+until the next hit. A frozen ring on floating nodes creeps forward by leakage, by some 0.3 V/us on a node
 at 85 C and fast process, so its phase cannot be carried over to the next conversion. The start
 pattern (n0 to n8 = 0 1 0 1 0 0 1 0 1) is the state of the fundamental mode as n5 begins to rise,
 phase 14, so every conversion starts in that mode. A
@@ -182,8 +183,8 @@ run with each generator's share, tt). Lowering the gate network's gain to narrow
 lost phase margin below 60 deg.
 
 One code step moves the LSB by S times its step in ln(vring), so a step under 1.5 % needs a step in
-ln(vring) under 0.0149/S. The corners' codes of 50 ps lie at 0.665 V (fast_hot), 0.776 V (tt) and
-0.878 V (slow_cold) on the extracted core (phase bench). The integral of S d ln(vring) over that
+ln(vring) under 0.0149/S. The corners' codes of 50 ps lie at 0.668 V (fast_hot), 0.780 V (tt) and
+0.885 V (slow_cold) on the extracted core (phase bench). The integral of S d ln(vring) over that
 window, with S taken linear between the three values of the table above, is 0.80, which is 54
 steps of 1.5 %, and with 4 codes to spare at each end 62 of the 63 steps. A string graded to that
 integral therefore just fits. A corner's calibrated code can however lie anywhere in the window
@@ -196,28 +197,58 @@ is made yet.
 
 A conversion runs as follows. Times are after the stop edge unless stated.
 
-| Step      | Time           | Action                                                              |
+| Step      | Time at tt     | Action                                                              |
 |-----------|----------------|---------------------------------------------------------------------|
 | idle      | before the hit | main ring parked with n0 low, dummy ring running, counter at zero   |
 | start     | hit edge       | run set: main enable high and park low, dummy enable low and dummy parked |
 | freeze    | 0              | stopped set: main enable low, all stages tri-stated at once, dummy enable high; started records run |
-| strobe    | 1 ns           | sense amplifiers resolve the frozen nodes                           |
-| capture   | 3 ns           | the readout stores latch outputs, count, half bit, overflow and started |
-| re-park   | 4 ns           | run cleared: main park high, counter, half bit and overflow cleared until rearm |
-| rearm     | 6 ns           | stopped cleared, strobe low, counter released, a hit is accepted again |
+| strobe    | 1.0 ns         | sense amplifiers resolve the frozen nodes                           |
+| capture   | 2.7 ns         | the readout stores latch outputs, count, half bit, overflow and started |
+| re-park   | 3.2 ns         | clear_n low: main park high, run, counter, half bit and overflow cleared until rearm |
+| rearm     | 4.0 ns         | stopped cleared, clear_n high, strobe low, counter released, a hit is accepted again |
 
-The times in the table are the plan. The taps after the stop edge are kit RC sections between
-sg13g2 inverters, each ANDed with stopped so that all end together when stopped clears, and they
-spread with process and temperature. The counter must have finished rippling before capture (its
-seven bits take 1.8 ns at ss, 1.08 V, -20 C after the last n0 edge). At ss, 1.08 V, -20 C with
-resistors and capacitors bcs the channel fails: capture comes before a long carry of the counter
-has finished, so a conversion that ends just after one reads invalid or a wrong code flagged
-valid. Park must have settled before rearm. The dead time must stay at or below 6.66 ns at every
-corner, so that with the stop clock at 15.4 MHz within 2 % (63.66 ns to 66.26 ns) an interval of
-57 ns is always accepted. The longest accepted interval is about 60.3 ns, which is 1205 codes at
-50 ps and 1255 at the 48 ps that the lsb row accepts, well inside the valid codes 0 to 2290. A hit
-in the dead time is ignored. The counter is cleared from re-park to rearm, while the parked ring holds n0 low, so no reset is
-released at the hit and the first n0 edge cannot race it.
+The taps after the stop edge are kit RC sections between sg13g2 inverters, each ANDed with
+stopped so that all end together when stopped clears, and they spread with process and
+temperature. The counter must have finished rippling before capture (its seven bits take 1.8 ns
+at ss, 1.08 V, -20 C after the last n0 edge). At ss, 1.08 V, -20 C with resistors and capacitors
+bcs the channel fails: capture comes before a long carry of the counter has finished, so a
+conversion that ends just after one reads invalid or a wrong code flagged valid.
+
+The main ring's park is the NAND of run and clear_n, so it rises with the clear itself rather than
+after the run flip-flop's reset. The park devices and their drivers in mgro_core are sized so that
+every node is within 10 % of the park pattern 0.9 ns to 1.2 ns after re-park at every corner. The
+PMOS park devices see only vring, so park follows the ring's own speed and spreads little, while
+the sequence of the RC taps spreads by 1.9 times from fast_hot to slow_cold. The dead time
+must stay at or below 6.66 ns at every corner, so that with the stop clock at 15.4 MHz within 2 %
+(63.66 ns to 66.26 ns) an interval of 57 ns is always accepted, and park must have settled before
+the hit of that interval. The figures below come from the rearm bench, the conversion part of
+slicetimer_ana (gate, counter, latches, cnt_ls and both extracted cores) with vring and vdd_sw as
+ideal sources at the corner's 50 ps supply (`signoff sim signoff/slicetimer.toml rearm`, one corner
+a run, the last column with --at temp=85 at slow_cold). Times are after the stop edge that ends a
+50 ns conversion, and the hits come 6.66, 7.0, 7.4 and 8.0 ns after the stop edge of a 40 ns
+conversion, with the next stop edge 63.66 ns later.
+
+| Figure                                            | tt       | slow_cold | fast_hot | ss, 1.08 V, 85 C |
+|---------------------------------------------------|----------|-----------|----------|------------------|
+| capture                                           | 2.70 ns  | 3.99 ns   | 2.09 ns  | 3.75 ns          |
+| re-park (park of the main ring rises)             | 3.16 ns  | 4.67 ns   | 2.41 ns  | 4.42 ns          |
+| rearm (clear_n rises)                             | 4.00 ns  | 5.93 ns   | 3.05 ns  | 5.63 ns          |
+| every node within 10 % of the park pattern        | 4.16 ns  | 5.82 ns   | 3.30 ns  | 5.47 ns          |
+| hits taken of the four                            | 4        | 4         | 4        | 4                |
+| worst distance of their codes from the line       | 0.67 LSB | 0.63 LSB  | 0.45 LSB | 0.76 LSB         |
+
+At tt and fast_hot the RC taps are faster than park, and rearm comes 0.16 ns and 0.25 ns before
+every node is within 10 % of the pattern. A hit in that gap measures an interval longer than the
+57 ns range, since it comes at least 2.5 ns before the earliest hit of a 57 ns interval. A hit
+0.05 ns after rearm there read the same code as the same interval started 12 ns after the stop
+edge (rearm decks run by hand on the extracted core, 20 ns conversion before, tt and fast_hot). Capture
+leads the clear by 0.23 ns at fast_hot (0.47 ns at slow_cold), and the counter's outputs move
+only after the reset of its flip-flops, so the readout's capture registers must hold within that
+time. The longest accepted interval is about 63.2 ns, at the slowest stop clock and fast_hot,
+which is 1264 codes at 50 ps and 1317 at the 48 ps that the lsb row accepts, well inside the valid
+codes 0 to 2290. A hit in the dead time is ignored. The counter is cleared from re-park to rearm,
+while the parked ring holds n0 low, so no reset is released at the hit and the first n0 edge
+cannot race it.
 
 ## 5 Budgets
 
@@ -381,6 +412,7 @@ and are listed below.
 | offset  | offset_mv                     | disc schematic           | disc_offset (30 samples)    |
 | wake    | wake_ns                       | whole channel            | wake                        |
 | pd      | idd_ua                        | whole channel            | pd_current                  |
+| rearm   | missed, error_lsb             | conversion part, ideal vring | rearm_taken, rearm_linearity |
 | power   | power_mw                      | whole channel            | power                       |
 | loop    | phase_margin_deg              | reg, ring as dI/dV       | reg_stability               |
 | reg_wake | settle_ns                    | reg, ring as I(V)        | reg_settle                  |
@@ -484,7 +516,7 @@ capacitance-only extraction) gives the figures below.
 
 The schematic's wire loads CW0 to CW8 hold 25.7 fF to vss, the largest node's total. Since more
 than half of it couples to nodes that switch the same way, the schematic is slower than the
-extracted core (60.4 ps against 43.0 ps at slow_cold and 0.93 V, ring_period).
+extracted core.
 
 ### 7.3 Sizes and phase
 
@@ -498,25 +530,22 @@ where the row phase_top_code requires at most 44 ps, so that mismatch and routin
 The phase bench (benches/core_phase.py, signoff/mgro_core.toml) runs the free-running ring of
 benches/ring_period.sp on the extracted core with its nine latches, cnt_ls and the counter's first
 stages. At slow_cold it runs at 0.93 V. At tt and fast_hot it searches the supply of a 50 ps phase,
-as calibration would. The table below gives its results on the extracted core (`signoff run
-signoff/mgro_core.toml`, and `signoff sim` at tt 0.84 V and fast_hot 0.66 V), and those of the same
-bench on the extracted first core (one row, 8.2 um stages, nine shielded metal5 tracks and
-full-height stubs) at the same supplies for comparison.
+as calibration would. The table below gives its results on the extracted core (`signoff sim
+signoff/mgro_core.toml phase`, one corner a run).
 
-| Corner    | vring    | Phase   | Phase spread | Ring current | First core at that vring   |
-|-----------|----------|---------|--------------|--------------|----------------------------|
-| slow_cold | 0.930 V  | 43.0 ps | 5.2 ps       | 646 uA       | 70.3 ps, 360 uA            |
-| tt        | 0.776 V  | 50.1 ps | 18.7 ps      | 483 uA       |                            |
-| tt        | 0.840 V  | 40.0 ps | 9.2 ps       | 662 uA       | 62.9 ps, 380 uA            |
-| fast_hot  | 0.665 V  | 50.2 ps | 11.2 ps      | 439 uA       |                            |
-| fast_hot  | 0.660 V  | 51.2 ps | 12.1 ps      | 426 uA       | 77.5 ps, 253 uA            |
+| Corner    | vring    | Phase    | Phase spread | Ring current |
+|-----------|----------|----------|--------------|--------------|
+| slow_cold | 0.930 V  | 43.64 ps | 1.6 ps       | 643 uA       |
+| tt        | 0.780 V  | 50.05 ps | 12.9 ps      | 492 uA       |
+| fast_hot  | 0.668 V  | 50.24 ps | 2.4 ps       | 445 uA       |
 
-The ring current at the top code of slow_cold rises from 360 uA to 646 uA, which the regulator's
-pass device must still deliver there. The current at tt and fast_hot is given at the supply of
-50 ps. At tt that supply falls from 0.84 V to 0.78 V, so the calibrated codes of the channel benches
-(benches/corner_code.inc) no longer hold for the drawn core. The free-running phases spread by
-18.7 ps at tt and 0.78 V, 0.37 LSB, against the 0.2 LSB that the budget allows for unequal phase
-widths (stretch row phase_spread).
+The first drawn core (one row, 8.2 um stages, nine shielded metal5 tracks and full-height stubs)
+ran at 70.3 ps and 360 uA at slow_cold and 0.93 V (Design failures, section 6). The park devices
+load every node with their drains, and widening them for a faster park (Design failures, section
+3) slowed the ring by 1.6 %. The codes of benches/corner_code.inc are those nearest the supplies
+of 50 ps, which the same search puts at 0.885 V at slow_cold (core_phase.py run by hand). The free-running phases spread by
+12.9 ps at tt, 0.26 LSB, against the 0.2 LSB that the budget allows for unequal phase widths
+(stretch row phase_spread).
 
 The frozen ring was measured at tt and 0.776 V by benches/freeze_sweep.py, which runs
 benches/ring_freeze.sp on the extracted core with its first freeze edge moved over 0.2 ns in steps

@@ -36,6 +36,8 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 6. With that settle deck the fast_hot run still read 2.29 LSB, because the operating point there holds the pass gate at 1.11 V against 0.83 V with the ring running, and the zero node was still 5 mV of vring away from its end after 300 ns. Fix: a second settle deck that starts both gate-network nodes at the settled gate voltage and runs 700 ns, so the parts start within a fraction of a millivolt of steady state.
 7. The wake bench's operating point failed at slow_cold (timestep too small), with singular nodes in the switched domain. vdd_sw floats behind the open header in power-down. Fix: the bench starts vdd_sw at 0 V, the state it reaches in a long power-down.
 
+8. At slow_cold a hit 6.66 ns after a conversion's stop edge, the earliest hit of a 57 ns interval at the fastest stop clock, was not taken, and hits up to 8.2 ns after it started the ring from a partly parked state (rearm bench, conversion part with the extracted cores; in a run by hand of the same part at a 5 ps maximum step, a hit 7.07 ns after the stop edge read 11 codes low and valid). Rearm came 6.75 ns after the stop edge, and the nodes reached their park pattern within 10 % only at 8.2 to 9.6 ns. Park waited on the run flip-flop's reset after the clear, the minimum park devices (0.15 and 0.3 um) and their drivers took 4 ns at slow_cold and ss, 1.08 V, 85 C, and the re-park and rearm taps spread with the RC corners. Fix: park is the NAND of run and clear_n, the park devices are 0.45 and 1.2 um with drivers three times minimum, the clear gates are a21oi_2, and the re-park and rearm sections are shorter, so rearm comes at 5.93 ns and park at 5.82 ns at slow_cold, and every hit of the bench reads within 0.76 LSB of its line at every corner and at ss, 1.08 V, 85 C. The wider park devices slow the ring by 1.6 %, so the corner codes moved from 40, 58 and 14 to 41, 59 and 15.
+
 ## 4 Wake-up
 
 1. After pd release at tt the discriminator output rose at 300 ns with no SiPM hit and stayed high until 750 ns, while the front end's gate bias was still ramping (0.06 V at 100 ns, 0.37 V at 310 ns). It started the main ring falsely, and hits between 510 and 709 ns gave no start, so the first valid code came from the hit at 775 ns. The cause is the order in which the front end and the discriminator's baseline replica come up. Fix: the wake sequence of section 8, after which the wake deck shows no false start at tt, slow_cold and fast_hot.
