@@ -237,6 +237,9 @@ conversion, with the next stop edge 63.66 ns later.
 | hits taken of the four                            | 4        | 4         | 4        | 4                |
 | worst distance of their codes from the line       | 0.67 LSB | 0.63 LSB  | 0.45 LSB | 0.76 LSB         |
 
+The same decks at a 5 ps maximum step and a relative tolerance of 1e-4, run by hand at slow_cold
+and at ss, 1.08 V, 85 C, read the four hits within 0.38 LSB and 0.42 LSB of their lines.
+
 At tt and fast_hot the RC taps are faster than park, and rearm comes 0.16 ns and 0.25 ns before
 every node is within 10 % of the pattern. A hit in that gap measures an interval longer than the
 57 ns range, since it comes at least 2.5 ns before the earliest hit of a 57 ns interval. A hit
