@@ -120,8 +120,11 @@ noise v(out) ihold dec 20 100k 10g
 set out_noise = $&onoise_total
 
 * slopes of a single-photon pulse at the same point
+* At slow_cold the transient start of this run fails (timestep too small) unless
+* every node has 1 TOhm to ground; its noise current is far below the others.
 alter ihold dc = 0
 save v(out) v(xdisc.stage1)
+option rshunt=1e12
 tran 10p 40n
 let stage1_rate = abs(deriv(v(xdisc.stage1)))
 let out_rate = abs(deriv(v(out)))

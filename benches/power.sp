@@ -121,7 +121,10 @@ option klu
 * operating point at tt and slow_cold, where the dummy ring's park_mid and the
 * threshold string's tap13 otherwise leave the matrix singular. At fast_hot the
 * logic's latches still defeat it, and ngspice's transient start takes a minute.
+* At tt that start fails with the default trapezoidal integration and finishes
+* with gear.
 option rshunt=1e12
+option method=gear
 
 save v(vdd) i(vdd) i(vbias) v(vring) v(xdut.vdd_sw) v(xdut.xana.en_main) v(xdut.xana.en_dummy)
 tran 50p $&t_end

@@ -18,9 +18,14 @@ xone     one                                       vdd_sw vss sg13g2_tiehi
 xrstinv  rst_sw      rst_sw_n                      vdd_sw vss sg13g2_inv_1
 
 * run, stopped and started
-xrun     run run_n         start      one     clear_n      vdd_sw vss sg13g2_dfrbp_1
+xrun     run_q run_n       start      one     clear_n      vdd_sw vss sg13g2_dfrbp_1
 xstopped stopped stopped_n stop_gated one     stop_clear_n vdd_sw vss sg13g2_dfrbp_1
-xstarted started started_n stop_gated run     clear_n      vdd_sw vss sg13g2_dfrbp_1
+xstarted started started_n stop_gated run_q   clear_n      vdd_sw vss sg13g2_dfrbp_1
+
+* While vdd_sw ramps up after power-down, run_q can follow the supply to half of
+* vdd before the reset takes hold. run is therefore held low by the reset hold,
+* which sits on the always-on supply and is low throughout the ramp.
+xrunhold run         run_q rst_sw_n                vdd_sw vss sg13g2_and2_2
 
 * sequence taps after the stop edge
 * Kit RC sections set the taps because they need far fewer devices than chains of

@@ -117,7 +117,9 @@ count below allows for it. The reset hold is cleared by pd or rst_n at once and
 releases the switched logic (rst_sw_n) on the second gated stop edge after pd falls, when vdd_sw
 has long settled. While rst_sw_n is low the load enable, busy flag and trial code from the
 switched logic are forced low, so a flip-flop that wakes in a random state can neither load the
-code register nor select a trial code, and the outputs are held low.
+code register nor select a trial code, and the outputs are held low. The gate's run is the run
+flip-flop's output ANDed with rst_sw_n, because while vdd_sw ramps up a flip-flop's output can
+follow the supply before its reset, which is made on vdd_sw too, takes hold.
 
 The string takes its code (vcode) from a select on the always-on supply: the trial code of the
 controller's working register while the controller is busy, else the committed code. pd and

@@ -38,6 +38,8 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 
 8. At slow_cold a hit 6.66 ns after a conversion's stop edge, the earliest hit of a 57 ns interval at the fastest stop clock, was not taken, and hits up to 8.2 ns after it started the ring from a partly parked state (rearm bench, conversion part with the extracted cores; in a run by hand of the same part at a 5 ps maximum step, a hit 7.07 ns after the stop edge read 11 codes low and valid). Rearm came 6.75 ns after the stop edge, and the nodes reached their park pattern within 10 % only at 8.2 to 9.6 ns. Park waited on the run flip-flop's reset after the clear, the minimum park devices (0.15 and 0.3 um) and their drivers took 4 ns at slow_cold and ss, 1.08 V, 85 C, and the re-park and rearm taps spread with the RC corners. Fix: park is the NAND of run and clear_n, the park devices are 0.45 and 1.2 um with drivers three times minimum, the clear gates are a21oi_2, and the re-park and rearm sections are shorter, so rearm comes at 5.93 ns and park at 5.82 ns at slow_cold, and every hit of the bench reads within 0.76 LSB of its line at every corner and at ss, 1.08 V, 85 C. The wider park devices slow the ring by 1.6 %, so the corner codes moved from 40, 58 and 14 to 41, 59 and 15.
 
+9. After that change the wake deck at tt counted a ring start without a hit: run rose to 0.61 V 0.6 ns after pd release (CI run of commit 1c01600). While vdd_sw ramps, the run flip-flop's output follows the supply until its reset, which is made on vdd_sw too, takes hold; before the change it had peaked at 0.60 V, just under the half-supply threshold. Fix: run is the flip-flop's output ANDed with rst_sw_n from the always-on reset hold, which is low throughout the ramp; run now peaks at 0.37 V while vdd_sw passes 0.71 V, and the wake deck at tt counts no start without a hit.
+
 ## 4 Wake-up
 
 1. After pd release at tt the discriminator output rose at 300 ns with no SiPM hit and stayed high until 750 ns, while the front end's gate bias was still ramping (0.06 V at 100 ns, 0.37 V at 310 ns). It started the main ring falsely, and hits between 510 and 709 ns gave no start, so the first valid code came from the hit at 775 ns. The cause is the order in which the front end and the discriminator's baseline replica come up. Fix: the wake sequence of section 8, after which the wake deck shows no false start at tt, slow_cold and fast_hot.
@@ -99,6 +101,8 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 5. The ring's current, averaged between rising edges, failed at code 0 at slow_cold (fewer than four periods in 13 ns), and ngspice kept the previous code's value. Fix: an average over a fixed 20 ns window.
 6. At slow_cold the noise deck's bisection failed its operating points and fell back on transient ones for over 20 minutes. The ring-supply regulator in the same deck sat in dropout, because its ring conductance started at 1 mS to 0 V (0.9 mA) before the ring was measured. Fix: the conductance starts at 1 nS.
 
+7. After the park devices were widened, the transient start of the noise deck's single-photon run failed at slow_cold (timestep too small), so the jitter there was not measured (CI run of commit 1c01600); the code of the corner was not the cause, since code 58 failed as well. Fix: 1 TOhm from every node to ground before that run (option rshunt), with which the estimate at slow_cold is 51.3 ps as before (noise deck run by hand).
+
 ## 10 Whole channel after the merge
 
 1. After the reworked regulator, the drawn core and the front end's wake-up were merged, the operating point of every chan conversion failed gmin and source stepping and was found only by ngspice's transient start, about a minute a deck. The initial conditions that hold the settled supply and the select's outputs make the operating point hard to find, while the same deck without them converges by dynamic gmin stepping in about 13 s. Fix: a first run finds that operating point and writes it out (wrnodev), and every later run of the corner takes it as .nodeset lines, leaving out the nodes held by .ic. With a 1 TOhm shunt on every node (entry 5), which KLU needs to place a nodeset on any node, the runs then converge without stepping. The 2 ns and 57 ns conversions at fast_hot read the same codes (30 and 1112) with the shunt as without it, and the 2 ns one with the guess as without it, vring at the hit within 0.1 uV (runs by hand of the decks of that time); the other conversions and corners are not compared (chan_shunt in signoff/pending).
@@ -116,3 +120,4 @@ These come from fe_wake runs on the schematics of bias, fe and disc.
 1. The power deck started the switched logic and the dummy ring by initial conditions on nodes inside the flip-flops of the reset hold and the gate. After the merge its operating point failed gmin and source stepping, and ngspice's transient start had not finished after 30 minutes at tt (CI run of commit eca704b). Fix: the channel comes up through its pins as in chan (a reset pulse, two release edges and an empty conversion), from the ring supply settled by chan_settle.sp.
 2. With that start, gmin and source stepping still failed on a singular matrix at the dummy ring's park_mid and at tap13 of the threshold string, and the operating point came only from ngspice's transient start, about a minute later. Fix: the 1 TOhm shunt of chan (option rshunt), with which dynamic gmin stepping completes (power at tt, extracted core).
 3. At fast_hot gmin and source stepping fail even with the shunt, on a singular matrix at nodes of the logic (a select mux of the always-on cells, clear_n, the half bit's clock), and with 10 GOhm shunts as well. ngspice's transient start finds the operating point in about a minute. Not fixed; power.py accepts a finished transient start as chan does, because the reset pulse that follows sets the logic and the bench checks that one conversion ran, that one ring ran at every instant and that vring stayed within 25 mV of its settled value.
+4. After the sequence change the power deck's operating point at tt failed gmin and source stepping and ngspice's transient start (timestep too small), and in the CI run of commit 1c01600 the bench had not finished after its 15 minutes. Fix: gear integration, with which the transient start finishes at tt (power deck run by hand) and the bench gives 1.78 mW at slow_cold (signoff sim), and a time-out of 40 minutes, since the tt run takes about 16 minutes on an idle machine (2.08 mW at tt, 2.36 mW at fast_hot).
